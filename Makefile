@@ -1,0 +1,40 @@
+# ------------------------------------------------------------------------------
+# Makefile    build, main run and tests of tapir-ladder
+# ------------------------------------------------------------------------------
+PYTHON  ?= python3
+CONFIG  := signoff/tapir_ladder.toml
+GENERATED := design/ladder.toml design/capset.json spice/integ*_caps.spice spice/single/integ*_caps.spice
+
+.PHONY: all caps regenerate response test pytest signoff clean
+
+all: caps
+
+# ------------------------------------------------------------------------------
+# Capacitance assignment: regenerate and compare with the committed files
+# ------------------------------------------------------------------------------
+regenerate:
+	$(PYTHON) tools/capassign.py synth --out design/ladder.toml
+	$(PYTHON) tools/capassign.py assign design/ladder.toml --json design/capset.json --spice spice
+
+caps: regenerate
+	git diff --exit-code -- $(GENERATED)
+
+# ------------------------------------------------------------------------------
+# Main job: the whole filter's response at the typical corner
+# ------------------------------------------------------------------------------
+response:
+	signoff sim $(CONFIG) response --corner tt --samples 0
+
+# ------------------------------------------------------------------------------
+# Tests
+# ------------------------------------------------------------------------------
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+test: caps pytest signoff
+
+clean:
+	rm -rf build

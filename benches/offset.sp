@@ -1,0 +1,22 @@
+tapir-ladder offset: differential output with the input at vcm
+* ------------------------------------------------------------------------------
+* offset.sp    output offset before trim
+* ------------------------------------------------------------------------------
+.include benches/levels.inc
+.include benches/supplies.inc
+.include benches/harness.inc
+.include benches/normal.inc
+
+.param trst = 4u
+
+rinp vcm vinp 1k
+rinn vcm vinn 1k
+
+* The slowest pole has a 21 us time constant, so 100 us after reset leaves
+* under 1% of the final offset unsettled.
+* KLU: with SPARSE, runs stopped at the supply ramp with "timestep too small"
+.option reltol=1e-4 rshunt=1e12 klu
+.tran 20n 115u uic
+.meas tran vo avg par('v(voutp)-v(voutn)') from=105u to=115u
+.meas tran offset_mv param='vo*1e3'
+.end

@@ -1,0 +1,35 @@
+tapir-ladder response: differential step after reset
+* ------------------------------------------------------------------------------
+* response.sp    impulse response from a step, whole filter
+* ------------------------------------------------------------------------------
+.include benches/levels.inc
+.include benches/supplies.inc
+.include benches/harness.inc
+.include benches/normal.inc
+
+* Baseline from period 10, step sampled from period 21, then 160 periods:
+* on the ideal ladder that record reads within 0.01 dB and 0.01% of a
+* 250-period one, because the slowest pole's time constant is 21 periods.
+.param trst  = 6u
+.param tstep = 20.75u
+.param vstep = 0.4
+.param tstop = 182u
+
+* ------------------------------------------------------------------------------
+* Input step, in phi2 away from the sampling edge
+* ------------------------------------------------------------------------------
+vinp inpx 0 pwl(0 0 {tsup} {vdd/2} {tstep} {vdd/2} {tstep+tedge} {vdd/2+vstep/2})
+vinn innx 0 pwl(0 0 {tsup} {vdd/2} {tstep} {vdd/2} {tstep+tedge} {vdd/2-vstep/2})
+rinp inpx vinp 1k
+rinn innx vinn 1k
+
+* KLU: with SPARSE, runs stopped at the supply ramp with "timestep too small"
+.option reltol=1e-4 rshunt=1e12 klu
+.tran 20n {tstop} uic
+.control
+save v(voutp) v(voutn) v(vinp) v(vinn)
+run
+wrdata response.txt v(voutp)-v(voutn) v(vinp)-v(vinn)
+rusage all
+.endc
+.end

@@ -1,0 +1,35 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# sfdr_post.py    SFDR of the settled tone record
+# ------------------------------------------------------------------------------
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+import measure  # noqa: E402
+
+FIRST, SAMPLES, TONE_BIN = 146, 100, 1
+
+
+def figures(path, fclk=1e6):
+    time, (vout,) = measure.read_wrdata(path, 1)
+    record = measure.sample(time, vout, [(FIRST + n + 0.95) / fclk for n in range(SAMPLES)])
+    value, spur = measure.sfdr_db(record, TONE_BIN)
+    return {"sfdr_db": value, "spur_harmonic": spur}
+
+
+def main():
+    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "sfdr.txt"
+    try:
+        result = figures(path)
+    except measure.MeasureError as err:
+        print(f"sfdr_post: error: {err}", file=sys.stderr)
+        return 1
+    print(f"sfdr_db = {result['sfdr_db']:.3f}")
+    print(f"spur_harmonic = {result['spur_harmonic']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,15 @@
+* ------------------------------------------------------------------------------
+* supplies.inc    supplies, bias current and vcm, ramped from zero
+* ------------------------------------------------------------------------------
+* Every run starts from zero (uic) with the ladder in reset. vddd comes up
+* first, so the level shifters have their inputs driven while vdd rises and
+* never resolve all at once; vdd, vcm and the bias current follow, and every
+* bench source ramps within tsup. A DC point of the whole circuit is not used,
+* because its floating switched-capacitor nodes make it fail or settle in a
+* random state.
+
+vsupd  vddd  0     pwl(0 0 {tsup/4} {vddd})
+vsup   vdd   0     pwl(0 0 {tsup/4} 0 {3*tsup/4} {vdd})
+vcmsrc vcmx  0     pwl(0 0 {tsup/4} 0 {3*tsup/4} {vdd/2})
+rcm    vcmx  vcm   200
+ibench vdd   ibias pwl(0 0 {tsup/4} 0 {3*tsup/4} 10u)

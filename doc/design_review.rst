@@ -1,0 +1,161 @@
+.. ------------------------------------------------------------------------------
+.. design_review.rst    review findings of the tapir-ladder plan
+.. ------------------------------------------------------------------------------
+
+=========================
+tapir-ladder design review
+=========================
+
+1. Scope
+========
+
+The plan was reviewed against the specification by reviewers who had no part
+in it. They worked concrete cases through it by hand and with the z-domain
+equations of the ideal ladder, and reported faults with a failing case each.
+A second reading of the plan and the specification added four cases (S1 to
+S4). No circuit was simulated in either review. The plan was then fixed, and
+each finding is covered by the test or run named below.
+
+2. Findings
+===========
+
+The table below lists every finding with its failing case, its severity, the
+fix and the test or run that covers it. The state column says whether that
+test or run exists and passes now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 20 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - R1
+     - Built with integ3 and integ4 in one phase, the 3-4 loop carries two
+       periods of delay and f3db moves from 20.00 to 20.9 kHz.
+     - high
+     - Strict alternation: integ1 and integ3 sample in phi1, integ2 and
+       integ4 in phi2. integ4 transfers in phi1, so the output settles in
+       phi1 and is held in phi2, where the ADC and the benches sample it.
+     - ``test_phasing_known_answer`` (20.00 kHz against 20.91 kHz); the
+       response bench at every corner
+     - test passes; response see section 3
+   * - R2
+     - The DTFT of raw step samples gives +50 dB at 1 kHz and f3db near
+       0.9 kHz on the ideal ladder.
+     - medium
+     - The response post script subtracts the pre-step baseline, takes
+       h[n] = y[n] - y[n-1] and divides by the sampled input step, which
+       must agree with the declared step within 5%.
+     - ``test_measure.py``: 0.00 dB, 20.00 kHz, 53.9 dB on the ideal
+       ladder; raw samples read above 40 dB; a step off by 2 reads -6.02 dB
+       and is refused against the declared step; an impulse sequence is
+       refused
+     - tests pass
+   * - R3
+     - Clearing the CMFB capacitors at reset leaves the output common mode
+       0.4 V low at ss_cold one clock later, so a falling test step drives
+       a cascode into triode.
+     - medium
+     - rst shorts the integrating capacitors only. The self-test waits 6 us
+       after reset before its baseline strobe.
+     - selftest prints each integrator's output common mode at injection
+     - bench written, see section 3
+   * - R4
+     - The corners never pair vddd 1.08 V with vdd 3.6 V, where a shifter
+       sized for the locked corners stops clk or sticks rst.
+     - high
+     - Supplies are independent. The lvlshift bench runs at vddd 1.08 V with
+       vdd 3.6 V (ss, -40 C) and vddd 1.32 V with vdd 2.7 V (ff, 125 C).
+     - lvlshift bench at the crossings
+     - see section 3
+   * - R5
+     - At ff_hot with full swing and the common mode raised, the bootstrap
+       gate reaches 5.6 V and the discharge device sees 5 V.
+     - high
+     - The boot voltage is limited and the gate discharge is cascoded, so
+       every Vgs, Vgd and Vds stays within vdd.
+     - stress bench, margin to vdd of every bootsw device
+     - see section 3
+   * - R6
+     - In the hold phase the feedback factor rises to 0.95 and the load falls
+       to a third, so an OTA with 60 degrees in transfer has 25 in hold.
+     - medium
+     - Both loops of every integrator are measured in both phases and the
+       worst is printed.
+     - stability bench
+     - see section 3
+   * - R7
+     - About 11,400 simulated clock periods do not fit a 2-core machine in
+       120 minutes.
+     - high
+     - Windows cut to what the slowest pole needs; faults aim at short
+       benches; a CI table of runs, periods and seconds per period is kept.
+     - timed 20 us slice and the CI table in the run-time record
+     - see section 3
+   * - R8
+     - A 64 dBc spur is 0.25 mV a side, below the error that default ngspice
+       tolerances allow on the integrator nodes.
+     - high
+     - The sfdr deck sets its own tolerances from a numerical-floor run and a
+       half-tolerance run.
+     - floor and half-tolerance runs at tt
+     - not built yet (pending)
+   * - R9
+     - With each stage's smallest capacitor as its unit, integ1's input ratio
+       rounds from 0.179 to 0.125 and the passband loses several dB.
+     - high
+     - capassign splits each stage's smallest capacitor into m sub-units and
+       tries every floor and ceiling rounding of the counts. It refuses a set
+       that moves f3db by more than 0.5% or any passband gain by more than
+       0.1 dB. The self-test charge is the stage's smallest capacitor.
+     - ``test_m1_set_is_refused``, ``test_written_set_passes``
+     - tests pass (m = 7 is written; m = 1 moves f3db +2.1% and the
+       passband -0.78 dB)
+   * - R10
+     - Both capacitor sets share the spread that integ2 sets, so the optimum
+       gains only a fraction of a dB over the single-unit set.
+     - medium
+     - None without easing the stretch row, which keeps its 3 dB and prints
+       unmet.
+     - ``test_noise_advantage_of_this_ladder`` (0.26 dB computed)
+     - test passes; stretch row unmet
+   * - S1
+     - A one-clock test_step launched on the edge that ends a sampling phase
+       races that phase's sampling switch, so the stored charge depends on
+       which path is faster.
+     - high
+     - The reference branch leaves vcm only while test_step is high during
+       the stage's own sampling phase. The step is one clock wide, launched
+       on clk's rise for integ1 and integ3 and on its fall for integ2 and
+       integ4, so it covers the whole sampling phase.
+     - selftest bench; the sequencer's rule is in its pending row
+     - bench written; sequencer not built
+   * - S2
+     - Without a baseline strobe before the step, an output offset of 7 mV
+       reads as a +5.2% step error at 2.7 V.
+     - medium
+     - The self-test strobes the test port one period before the step and
+       compares the difference with the prediction.
+     - selftest bench; a project row with mismatch samples
+     - bench written, see section 3
+   * - S3
+     - If the kit's deck omits or misjudges LU.b or a wide-metal spacing rule,
+       a drawn integ1 with such a fault reports zero DRC errors.
+     - medium
+     - A short script of the project's own measures LU.b and the
+       wide-metal spacings on the drawn integ1, with one violating and one
+       clean layout as its tests.
+     - not built yet (pending, with the layout)
+     - not built
+   * - S4
+     - No configuration judges the extracted integ1, so 3 fF of routing across
+       a 100 fF branch (3%) passes unseen.
+     - medium
+     - An integ1 configuration of kind analog measures each branch's charge
+       gain and the settling on the extracted netlist at every corner.
+     - not built yet (pending, with the layout)
+     - not built

@@ -1,0 +1,153 @@
+# ------------------------------------------------------------------------------
+# measure.py    figures from sampled filter waveforms
+# ------------------------------------------------------------------------------
+"""Measurement code shared by the bench post scripts.
+
+Waveforms come from ngspice's wrdata: one row a time point, each vector as
+a (time, value) pair.  The output is taken once a period in phi2, while
+integ4 holds it; the input is taken at the end of phi1, when integ1 samples.
+"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Input
+# ------------------------------------------------------------------------------
+
+def read_wrdata(path, columns):
+    """Time and value columns of a wrdata file with the given number of vectors."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 2 * columns:
+            raise MeasureError(f"{path}:{number}: expected {2 * columns} fields, got {len(fields)}")
+        try:
+            rows.append([float(x) for x in fields])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in '{line.strip()}'")
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    data = np.array(rows)
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time is not increasing")
+    return time, [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def sample(time, value, instants):
+    """Linear interpolation at the sampling instants, all inside the record."""
+    instants = np.asarray(instants, dtype=float)
+    if instants.size == 0 or instants[0] < time[0] or instants[-1] > time[-1]:
+        raise MeasureError("sampling instants outside the record")
+    return np.interp(instants, time, value)
+
+
+# ------------------------------------------------------------------------------
+# Step response to frequency response
+# ------------------------------------------------------------------------------
+
+def impulse_from_step(output, baseline_count, step):
+    """h[n] = (y[n] - y[n-1]) / step after the pre-step baseline.
+
+    output holds one sample a period; the first baseline_count samples come
+    before the step.  The response must settle to a plateau, otherwise the
+    samples are not a step response.
+    """
+    y = np.asarray(output, dtype=float)
+    if baseline_count < 2 or len(y) < baseline_count + 20:
+        raise MeasureError("too few samples for a baseline and a response")
+    if step == 0 or not math.isfinite(step):
+        raise MeasureError("input step is zero")
+    y = y - np.mean(y[:baseline_count])
+    response = y[baseline_count - 1:]
+    tail = response[-max(5, len(response) // 20):]
+    plateau = np.mean(tail)
+    if abs(plateau) < 1e-3 * abs(step) or np.ptp(tail) > 0.01 * abs(plateau):
+        raise MeasureError("the output has not settled to a step plateau")
+    return np.diff(response) / step
+
+
+def dtft(h, freqs_hz, fclk_hz):
+    n = np.arange(len(h))
+    w = 2 * math.pi * np.atleast_1d(freqs_hz)[:, None] / fclk_hz
+    return np.exp(-1j * w * n[None, :]) @ np.asarray(h)
+
+
+def gain_db(h, freq_hz, fclk_hz):
+    return 20 * math.log10(abs(dtft(h, [freq_hz], fclk_hz)[0]))
+
+
+def f3db_hz(h, fclk_hz, low=10.0, high=None):
+    """-3 dB point relative to the DC gain, by bisection."""
+    high = high or 0.25 * fclk_hz
+    dc = abs(np.sum(h))
+    target = dc * 10 ** (-3 / 20)
+    if abs(dtft(h, [high], fclk_hz)[0]) > target:
+        raise MeasureError("no -3 dB point below the search limit")
+    for _ in range(60):
+        mid = 0.5 * (low + high)
+        if abs(dtft(h, [mid], fclk_hz)[0]) > target:
+            low = mid
+        else:
+            high = mid
+    return 0.5 * (low + high)
+
+
+def response_figures(h, fclk_hz):
+    if np.sum(h) <= 0:
+        raise MeasureError("the output is inverted or has no DC gain")
+    dc_db = 20 * math.log10(abs(np.sum(h)))
+    return {
+        "gain_1k_db": gain_db(h, 1e3, fclk_hz),
+        "f3db_khz": f3db_hz(h, fclk_hz) / 1e3,
+        "atten_100k_db": dc_db - gain_db(h, 100e3, fclk_hz),
+    }
+
+
+def check_step(sampled_input, baseline_count, declared):
+    """The sampled input step, which must agree with the deck's within 5%."""
+    u = np.asarray(sampled_input, dtype=float)
+    step = np.mean(u[baseline_count + 1:]) - np.mean(u[:baseline_count])
+    if abs(step - declared) > 0.05 * abs(declared):
+        raise MeasureError(f"sampled input step {step:.4f} V differs from the declared {declared:.4f} V")
+    return step
+
+
+# ------------------------------------------------------------------------------
+# Spectrum
+# ------------------------------------------------------------------------------
+
+def sfdr_db(samples, tone_bin):
+    """Fundamental against the largest other bin of a coherent record, DC left out."""
+    x = np.asarray(samples, dtype=float)
+    if len(x) < 8 or not 0 < tone_bin < len(x) // 2:
+        raise MeasureError("record too short or tone bin out of range")
+    spectrum = np.abs(np.fft.rfft(x - np.mean(x)))
+    fundamental = spectrum[tone_bin]
+    others = np.delete(spectrum[1:], tone_bin - 1)
+    spur = np.max(others)
+    if fundamental <= 0 or spur <= 0:
+        raise MeasureError("no tone or a spectrum without spurs")
+    return 20 * math.log10(fundamental / spur), int(np.argmax(others) + 1 + (np.argmax(others) + 1 >= tone_bin))
+
+
+def worst(values, lowest=True):
+    """The worst of named figures: (name, value); the lowest by default."""
+    if not values:
+        raise MeasureError("no values to choose from")
+    pick = min if lowest else max
+    name = pick(values, key=lambda k: values[k])
+    return name, values[name]

@@ -3,7 +3,6 @@
 # response_post.py    gain, f3db and attenuation from the step run
 # ------------------------------------------------------------------------------
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -30,16 +29,8 @@ def main(argv=None):
     parser.add_argument("--last", type=int, default=181)
     parser.add_argument("--vstep", type=float, default=0.4)
     args = parser.parse_args(argv)
-    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / args.file
-    try:
-        result = figures(path, args.first, args.step, args.last, args.vstep)
-    except measure.MeasureError as err:
-        print(f"response_post: error: {err}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.4f}")
-    return 0
-
+    return measure.run_post("response_post", lambda path: figures(path, args.first, args.step, args.last, args.vstep),
+                            args.file)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -54,22 +54,18 @@ def errors(time, vdiff, vcm_port, vdd):
     return figures
 
 
-def main():
-    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "selftest.txt"
+def figures(path):
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
-        time, (vdiff, vcm_port) = measure.read_wrdata(path, 2)
-        figures = errors(time, vdiff, vcm_port, vdd)
     except (KeyError, ValueError):
-        print("selftest_post: error: SIGNOFF_VDD is not set to a number", file=sys.stderr)
-        return 1
-    except (measure.MeasureError, capassign.InputError) as err:
-        print(f"selftest_post: error: {err}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+        raise measure.MeasureError("SIGNOFF_VDD is not set to a number")
+    time, (vdiff, vcm_port) = measure.read_wrdata(path, 2)
+    return errors(time, vdiff, vcm_port, vdd)
 
+
+def main():
+    return measure.run_post("selftest_post", figures, "selftest.txt",
+                            (measure.MeasureError, capassign.InputError))
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -2,7 +2,6 @@
 # ------------------------------------------------------------------------------
 # sfdr_post.py    SFDR of the settled tone record
 # ------------------------------------------------------------------------------
-import os
 import sys
 from pathlib import Path
 
@@ -20,16 +19,7 @@ def figures(path, fclk=1e6):
 
 
 def main():
-    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "sfdr.txt"
-    try:
-        result = figures(path)
-    except measure.MeasureError as err:
-        print(f"sfdr_post: error: {err}", file=sys.stderr)
-        return 1
-    print(f"sfdr_db = {result['sfdr_db']:.3f}")
-    print(f"spur_harmonic = {result['spur_harmonic']}")
-    return 0
-
+    return measure.run_post("sfdr_post", figures, "sfdr.txt")
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -2,7 +2,6 @@
 # ------------------------------------------------------------------------------
 # startup_post.py    settling time of the output common modes
 # ------------------------------------------------------------------------------
-import os
 import sys
 from pathlib import Path
 
@@ -30,17 +29,13 @@ def settle_us(time, vcm, modes, window=0.05):
     return 1e6 * grid[np.nonzero(outside)[0][-1] + 1]
 
 
-def main():
-    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "startup.txt"
-    try:
-        time, (vcm, *modes) = measure.read_wrdata(path, 5)
-        value = settle_us(time, vcm, modes)
-    except measure.MeasureError as err:
-        print(f"startup_post: error: {err}", file=sys.stderr)
-        return 1
-    print(f"settle_us = {value:.3f}")
-    return 0
+def figures(path):
+    time, (vcm, *modes) = measure.read_wrdata(path, 5)
+    return {"settle_us": settle_us(time, vcm, modes)}
 
+
+def main():
+    return measure.run_post("startup_post", figures, "startup.txt")
 
 if __name__ == "__main__":
     sys.exit(main())

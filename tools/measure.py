@@ -151,3 +151,26 @@ def worst(values, lowest=True):
     pick = min if lowest else max
     name = pick(values, key=lambda k: values[k])
     return name, values[name]
+
+
+# ------------------------------------------------------------------------------
+# Post-script entry
+# ------------------------------------------------------------------------------
+
+def run_post(name, compute, filename, errors=(MeasureError,)):
+    """Read SIGNOFF_DIR/filename through compute(path) and print its figures.
+
+    compute returns a dict of figures.  Any listed error, a missing file among
+    them, is printed and gives exit status 1, so signoff voids the run.
+    """
+    import os
+    import sys
+    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / filename
+    try:
+        figures = compute(path)
+    except errors as err:
+        print(f"{name}: error: {err}", file=sys.stderr)
+        return 1
+    for key, value in figures.items():
+        print(f"{key} = {value:.4f}" if isinstance(value, float) else f"{key} = {value}")
+    return 0

@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/tapir_ladder.toml
 GENERATED := design/ladder.toml design/capset.json spice/integ*_caps.spice spice/single/integ*_caps.spice
 
-.PHONY: all caps regenerate response test pytest signoff clean
+.PHONY: all caps regenerate response sfdr offset test pytest signoff clean
 
 all: caps
 
@@ -24,6 +24,17 @@ caps: regenerate
 # ------------------------------------------------------------------------------
 response:
 	signoff sim $(CONFIG) response --corner tt --samples 0
+
+# ------------------------------------------------------------------------------
+# Sweeps too long for CI; record their figures in doc/runtime.rst
+# ------------------------------------------------------------------------------
+LONG := sweeps/tapir_ladder_long.toml
+
+sfdr:
+	signoff sim $(LONG) sfdr --corner tt --samples 0
+
+offset:
+	signoff sim $(LONG) offset --corner tt
 
 # ------------------------------------------------------------------------------
 # Tests

@@ -17,8 +17,9 @@ vinn innx cmi sin(0 {-vpk} 10k {trst})
 rinp inpx vinp 1k
 rinn innx vinn 1k
 
-* KLU: with SPARSE, runs stopped at the supply ramp with "timestep too small"
-.option reltol=1e-4 rshunt=1e12 klu
+* Gear and KLU: with the trapezoidal method or SPARSE, long runs stopped with
+* "timestep too small" just after clock edges.
+.option reltol=1e-4 rshunt=1e12 klu method=gear
 .tran 20n 20u uic
 .meas tran isup avg i(vsup) from=10u to=20u
 .meas tran idd_ua param='-isup*1e6'

@@ -14,8 +14,9 @@ rinn vcm vinn 1k
 
 * The slowest pole has a 21 us time constant, so 100 us after reset leaves
 * under 1% of the final offset unsettled.
-* KLU: with SPARSE, runs stopped at the supply ramp with "timestep too small"
-.option reltol=1e-4 rshunt=1e12 klu
+* Gear and KLU: with the trapezoidal method or SPARSE, long runs stopped with
+* "timestep too small" just after clock edges.
+.option reltol=1e-4 rshunt=1e12 klu method=gear
 .tran 20n 115u uic
 .meas tran vo avg par('v(voutp)-v(voutn)') from=105u to=115u
 .meas tran offset_mv param='vo*1e3'

@@ -7,13 +7,13 @@ tapir-ladder response: differential step after reset
 .include benches/harness.inc
 .include benches/normal.inc
 
-* Baseline from period 10, step sampled from period 21, then 160 periods:
-* on the ideal ladder that record reads within 0.01 dB and 0.01% of a
+* Baseline from period 10, step sampled from period 21, then 120 periods: on
+* the ideal ladder that record reads within 0.01 dB, 0.1% and 0.2 dB of a
 * 250-period one, because the slowest pole's time constant is 21 periods.
 .param trst  = 6u
 .param tstep = 20.75u
 .param vstep = 0.4
-.param tstop = 182u
+.param tstop = 142u
 
 * ------------------------------------------------------------------------------
 * Input step, in phi2 away from the sampling edge
@@ -23,8 +23,9 @@ vinn innx 0 pwl(0 0 {tsup} {vdd/2} {tstep} {vdd/2} {tstep+tedge} {vdd/2-vstep/2}
 rinp inpx vinp 1k
 rinn innx vinn 1k
 
-* KLU: with SPARSE, runs stopped at the supply ramp with "timestep too small"
-.option reltol=1e-4 rshunt=1e12 klu
+* Gear and KLU: with the trapezoidal method or SPARSE, long runs stopped with
+* "timestep too small" just after clock edges.
+.option reltol=1e-4 rshunt=1e12 klu method=gear
 .tran 20n {tstop} uic
 .control
 save v(voutp) v(voutn) v(vinp) v(vinn)

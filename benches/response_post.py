@@ -26,7 +26,7 @@ def main(argv=None):
     parser.add_argument("--file", default="response.txt")
     parser.add_argument("--first", type=int, default=10, help="first period of the baseline")
     parser.add_argument("--step", type=int, default=21, help="first period that samples the step")
-    parser.add_argument("--last", type=int, default=181)
+    parser.add_argument("--last", type=int, default=141)
     parser.add_argument("--vstep", type=float, default=0.4)
     args = parser.parse_args(argv)
     return measure.run_post("response_post", lambda path: figures(path, args.first, args.step, args.last, args.vstep),

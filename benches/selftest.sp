@@ -33,8 +33,9 @@ rts0  ts0x test_sel0 1k
 rts1  ts1x test_sel1 1k
 rtst  tstx test_step 1k
 
-* KLU: with SPARSE, runs stopped at the supply ramp with "timestep too small"
-.option reltol=1e-4 rshunt=1e12 klu
+* Gear and KLU: with the trapezoidal method or SPARSE, long runs stopped with
+* "timestep too small" just after clock edges.
+.option reltol=1e-4 rshunt=1e12 klu method=gear
 .tran 20n 48u uic
 .control
 save v(vtestp) v(vtestn)

@@ -29,8 +29,9 @@ rts1  ts1x test_sel1 1k
 vtst  tstx 0 0
 rtst  tstx test_step 1k
 
-* KLU: with SPARSE, runs stopped at the supply ramp with "timestep too small"
-.option reltol=1e-4 rshunt=1e12 klu
+* Gear and KLU: with the trapezoidal method or SPARSE, long runs stopped with
+* "timestep too small" just after clock edges.
+.option reltol=1e-4 rshunt=1e12 klu method=gear
 .tran 20n 60u uic
 .control
 save v(vcm) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.x3p) v(xdut.x3n) v(voutp) v(voutn)

@@ -7,127 +7,113 @@
 * ------------------------------------------------------------------------------
 * Clock level shift
 * ------------------------------------------------------------------------------
-xshift   clk  ck  ckb  vddd  vdd  vss  lvlshift
-cck      ck     vss  10f
-cckb     ckb    vss  10f
+* A bare latch drives the gates below directly, because the buffered lvlshift
+* cell would add two more transition events to every clock edge. The
+* pull-downs see only vddd, so they are wide against short, narrow pull-ups.
+* The latch still switches with vddd at 0.9 V (ss, -40 C, vdd 3.6 V).
+xinp     clkb    clk     vddd    vddd  sg13_hv_pmos  w=2u     l=0.4u   ng=1
+xinn     clkb    clk     vss     vss   sg13_hv_nmos  w=0.5u   l=0.45u  ng=1
+xpdb     ckb     clk     vss     vss   sg13_hv_nmos  w=4u     l=0.45u  ng=1
+xpd      ck      clkb    vss     vss   sg13_hv_nmos  w=4u     l=0.45u  ng=1
+xpub     ckb     ck      vdd     vdd   sg13_hv_pmos  w=0.3u   l=0.5u   ng=1
+xpu      ck      ckb     vdd     vdd   sg13_hv_pmos  w=0.3u   l=0.5u   ng=1
+cck      ck      vss     5f
+cckb     ckb     vss     5f
 
 * ------------------------------------------------------------------------------
-* Non-overlap latch
+* Ramp bias
 * ------------------------------------------------------------------------------
-* Each request is held off until the other phase has passed its delay line,
-* so the gap between phases is one NOR plus one delay line.
-xnor1pa  nor1m   ckb     vdd    vdd  sg13_hv_pmos  w=2u    l=0.4u   ng=1
-xnor1pb  req1    late2   nor1m  vdd  sg13_hv_pmos  w=2u    l=0.4u   ng=1
-xnor1na  req1    ckb     vss    vss  sg13_hv_nmos  w=0.5u  l=0.45u  ng=1
-xnor1nb  req1    late2   vss    vss  sg13_hv_nmos  w=0.5u  l=0.45u  ng=1
-
-xnor2pa  nor2m   ck      vdd    vdd  sg13_hv_pmos  w=2u    l=0.4u   ng=1
-xnor2pb  req2    late1   nor2m  vdd  sg13_hv_pmos  w=2u    l=0.4u   ng=1
-xnor2na  req2    ck      vss    vss  sg13_hv_nmos  w=0.5u  l=0.45u  ng=1
-xnor2nb  req2    late1   vss    vss  sg13_hv_nmos  w=0.5u  l=0.45u  ng=1
-creq1    req1   vss  5f
-creq2    req2   vss  5f
+* About 1.5 uA in each branch at 3.3 V and 27 C.
+xbref    nbias   vss     vdd     vdd   sg13_hv_pmos  w=0.3u   l=20u    ng=1
+xbn      nbias   nbias   vss     vss   sg13_hv_nmos  w=1u     l=4u     ng=1
+xbm      pbias   nbias   vss     vss   sg13_hv_nmos  w=1u     l=4u     ng=1
+xbp      pbias   pbias   vdd     vdd   sg13_hv_pmos  w=2u     l=4u     ng=1
 
 * ------------------------------------------------------------------------------
-* Delay lines
+* First delay: advance of the a phases
 * ------------------------------------------------------------------------------
-* A long-channel inverter charges a MIM capacitor. The delay sets both the
-* advance of the a phases and the non-overlap gap. It is sized for 10 ns of
-* advance in the fastest case (ss, -40 C, 3.6 V), where the gap is 15 ns.
-* The MIM bottom plate sits on vss, which shorts its plate parasitic.
-xpre1p   req1b   req1    vdd    vdd  sg13_hv_pmos  w=1u    l=0.4u   ng=1
-xpre1n   req1b   req1    vss    vss  sg13_hv_nmos  w=0.5u  l=0.45u  ng=1
-xdly1p   slow1   req1b   vdd    vdd  sg13_hv_pmos  w=0.6u  l=6u     ng=1
-xdly1n   slow1   req1b   vss    vss  sg13_hv_nmos  w=0.3u  l=6u     ng=1
-xdly1c   slow1  vss  cap_cmim  w=7.3u  l=7.3u
-xsq1p    late1b  slow1   vdd    vdd  sg13_hv_pmos  w=0.6u  l=1u     ng=1
-xsq1n    late1b  slow1   vss    vss  sg13_hv_nmos  w=0.3u  l=1u     ng=1
-xbf1p    late1   late1b  vdd    vdd  sg13_hv_pmos  w=1u    l=0.4u   ng=1
-xbf1n    late1   late1b  vss    vss  sg13_hv_nmos  w=0.5u  l=0.45u  ng=1
-
-xpre2p   req2b   req2    vdd    vdd  sg13_hv_pmos  w=1u    l=0.4u   ng=1
-xpre2n   req2b   req2    vss    vss  sg13_hv_nmos  w=0.5u  l=0.45u  ng=1
-xdly2p   slow2   req2b   vdd    vdd  sg13_hv_pmos  w=0.6u  l=6u     ng=1
-xdly2n   slow2   req2b   vss    vss  sg13_hv_nmos  w=0.3u  l=6u     ng=1
-xdly2c   slow2  vss  cap_cmim  w=7.3u  l=7.3u
-xsq2p    late2b  slow2   vdd    vdd  sg13_hv_pmos  w=0.6u  l=1u     ng=1
-xsq2n    late2b  slow2   vss    vss  sg13_hv_nmos  w=0.3u  l=1u     ng=1
-xbf2p    late2   late2b  vdd    vdd  sg13_hv_pmos  w=1u    l=0.4u   ng=1
-xbf2n    late2   late2b  vss    vss  sg13_hv_nmos  w=0.5u  l=0.45u  ng=1
-clate1   late1  vss  10f
-clate2   late2  vss  10f
+* Each delay is a linear ramp, a mirrored current into a small MIM, both up and
+* down, so the two clock edges see the same delay. The small squaring
+* inverter drives only one inverter, which keeps its slow edge away from the
+* output drivers. The MIM bottom plate sits on vss, which shorts its plate
+* parasitic.
+xr1p     ramp1   ckb     ramp1u  vdd   sg13_hv_pmos  w=0.3u   l=0.4u   ng=1
+xr1pm    ramp1u  pbias   vdd     vdd   sg13_hv_pmos  w=2u     l=4u     ng=1
+xr1n     ramp1   ckb     ramp1d  vss   sg13_hv_nmos  w=0.3u   l=0.45u  ng=1
+xr1nm    ramp1d  nbias   vss     vss   sg13_hv_nmos  w=1.2u   l=4u     ng=1
+xr1c     ramp1   vss     cap_cmim  w=2.5u  l=2.5u
+xs1p     sq1     ramp1   vdd     vdd   sg13_hv_pmos  w=0.6u   l=0.4u   ng=1
+xs1n     sq1     ramp1   vss     vss   sg13_hv_nmos  w=0.3u   l=0.45u  ng=1
+xt1p     ck1     sq1     vdd     vdd   sg13_hv_pmos  w=0.6u   l=0.4u   ng=1
+xt1n     ck1     sq1     vss     vss   sg13_hv_nmos  w=0.3u   l=0.45u  ng=1
+xu1p     ck1b    ck1     vdd     vdd   sg13_hv_pmos  w=0.6u   l=0.4u   ng=1
+xu1n     ck1b    ck1     vss     vss   sg13_hv_nmos  w=0.3u   l=0.45u  ng=1
+cck1     ck1     vss     10f
+cck1b    ck1b    vss     10f
 
 * ------------------------------------------------------------------------------
-* Phase gates
+* Second delay: non-overlap
 * ------------------------------------------------------------------------------
-* The main phase goes through a NAND with one input tied high, so it matches
-* the advanced phase on the rising edge. The advanced phase is the AND of the
-* request and its delayed copy, so it falls one delay line early.
-xg1pa    p1n     late1   vdd    vdd  sg13_hv_pmos  w=1u    l=0.4u   ng=1
-xg1pb    p1n     vdd     vdd    vdd  sg13_hv_pmos  w=1u    l=0.4u   ng=1
-xg1na    p1n     late1   g1m    vss  sg13_hv_nmos  w=1u    l=0.45u  ng=1
-xg1nb    g1m     vdd     vss    vss  sg13_hv_nmos  w=1u    l=0.45u  ng=1
-
-xg1apa   p1an    late1   vdd    vdd  sg13_hv_pmos  w=1u    l=0.4u   ng=1
-xg1apb   p1an    req1    vdd    vdd  sg13_hv_pmos  w=1u    l=0.4u   ng=1
-xg1ana   p1an    late1   g1am   vss  sg13_hv_nmos  w=1u    l=0.45u  ng=1
-xg1anb   g1am    req1    vss    vss  sg13_hv_nmos  w=1u    l=0.45u  ng=1
-
-xg2pa    p2n     late2   vdd    vdd  sg13_hv_pmos  w=1u    l=0.4u   ng=1
-xg2pb    p2n     vdd     vdd    vdd  sg13_hv_pmos  w=1u    l=0.4u   ng=1
-xg2na    p2n     late2   g2m    vss  sg13_hv_nmos  w=1u    l=0.45u  ng=1
-xg2nb    g2m     vdd     vss    vss  sg13_hv_nmos  w=1u    l=0.45u  ng=1
-
-xg2apa   p2an    late2   vdd    vdd  sg13_hv_pmos  w=1u    l=0.4u   ng=1
-xg2apb   p2an    req2    vdd    vdd  sg13_hv_pmos  w=1u    l=0.4u   ng=1
-xg2ana   p2an    late2   g2am   vss  sg13_hv_nmos  w=1u    l=0.45u  ng=1
-xg2anb   g2am    req2    vss    vss  sg13_hv_nmos  w=1u    l=0.45u  ng=1
+xr2p     ramp2   ck1b    ramp2u  vdd   sg13_hv_pmos  w=0.3u   l=0.4u   ng=1
+xr2pm    ramp2u  pbias   vdd     vdd   sg13_hv_pmos  w=1.3u   l=4u     ng=1
+xr2n     ramp2   ck1b    ramp2d  vss   sg13_hv_nmos  w=0.3u   l=0.45u  ng=1
+xr2nm    ramp2d  nbias   vss     vss   sg13_hv_nmos  w=0.8u   l=4u     ng=1
+xr2c     ramp2   vss     cap_cmim  w=2.5u  l=2.5u
+xs2p     sq2     ramp2   vdd     vdd   sg13_hv_pmos  w=0.6u   l=0.4u   ng=1
+xs2n     sq2     ramp2   vss     vss   sg13_hv_nmos  w=0.3u   l=0.45u  ng=1
+xt2p     ck2     sq2     vdd     vdd   sg13_hv_pmos  w=0.6u   l=0.4u   ng=1
+xt2n     ck2     sq2     vss     vss   sg13_hv_nmos  w=0.3u   l=0.45u  ng=1
+xu2p     ck2b    ck2     vdd     vdd   sg13_hv_pmos  w=0.6u   l=0.4u   ng=1
+xu2n     ck2b    ck2     vss     vss   sg13_hv_nmos  w=0.3u   l=0.45u  ng=1
+cck2     ck2     vss     10f
+cck2b    ck2b    vss     10f
 
 * ------------------------------------------------------------------------------
 * Output drivers
 * ------------------------------------------------------------------------------
-* Each output drives about 0.4 pF. The complement takes one small extra
-* inversion, which keeps it within a fraction of a nanosecond of its true
-* output.
-xd1p     phi1    p1n     vdd    vdd  sg13_hv_pmos  w=5u    l=0.4u   ng=2
-xd1n     phi1    p1n     vss    vss  sg13_hv_nmos  w=2u    l=0.45u  ng=2
-xi1bp    p1d     p1n     vdd    vdd  sg13_hv_pmos  w=1u    l=0.4u   ng=1
-xi1bn    p1d     p1n     vss    vss  sg13_hv_nmos  w=0.5u  l=0.45u  ng=1
-xd1bp    phi1b   p1d     vdd    vdd  sg13_hv_pmos  w=5u    l=0.4u   ng=2
-xd1bn    phi1b   p1d     vss    vss  sg13_hv_nmos  w=2u    l=0.45u  ng=2
+* Every output is a single NOR or NAND of ck, ck1 (ck after the first delay)
+* and ck2 (after both). A true output and its complement therefore switch at
+* the same instant, and each a phase rises with its main phase. The sizes give
+* 4.4 ns edges into 0.4 pF at ss, 125 C, 2.7 V, with series devices twice as
+* wide as parallel ones.
+xd1pa    phi1m   ck1b    vdd     vdd   sg13_hv_pmos  w=5u     l=0.4u   ng=1
+xd1pb    phi1    ck2b    phi1m   vdd   sg13_hv_pmos  w=5u     l=0.4u   ng=1
+xd1na    phi1    ck1b    vss     vss   sg13_hv_nmos  w=1u     l=0.45u  ng=1
+xd1nb    phi1    ck2b    vss     vss   sg13_hv_nmos  w=1u     l=0.45u  ng=1
 
-xd1ap    phi1a   p1an    vdd    vdd  sg13_hv_pmos  w=5u    l=0.4u   ng=2
-xd1an    phi1a   p1an    vss    vss  sg13_hv_nmos  w=2u    l=0.45u  ng=2
-xi1abp   p1ad    p1an    vdd    vdd  sg13_hv_pmos  w=1u    l=0.4u   ng=1
-xi1abn   p1ad    p1an    vss    vss  sg13_hv_nmos  w=0.5u  l=0.45u  ng=1
-xd1abp   phi1ab  p1ad    vdd    vdd  sg13_hv_pmos  w=5u    l=0.4u   ng=2
-xd1abn   phi1ab  p1ad    vss    vss  sg13_hv_nmos  w=2u    l=0.45u  ng=2
+xd1bpa   phi1b   ck1     vdd     vdd   sg13_hv_pmos  w=2.5u   l=0.4u   ng=1
+xd1bpb   phi1b   ck2     vdd     vdd   sg13_hv_pmos  w=2.5u   l=0.4u   ng=1
+xd1bna   phi1b   ck1     phi1bm  vss   sg13_hv_nmos  w=2u     l=0.45u  ng=1
+xd1bnb   phi1bm  ck2     vss     vss   sg13_hv_nmos  w=2u     l=0.45u  ng=1
 
-xd2p     phi2    p2n     vdd    vdd  sg13_hv_pmos  w=5u    l=0.4u   ng=2
-xd2n     phi2    p2n     vss    vss  sg13_hv_nmos  w=2u    l=0.45u  ng=2
-xi2bp    p2d     p2n     vdd    vdd  sg13_hv_pmos  w=1u    l=0.4u   ng=1
-xi2bn    p2d     p2n     vss    vss  sg13_hv_nmos  w=0.5u  l=0.45u  ng=1
-xd2bp    phi2b   p2d     vdd    vdd  sg13_hv_pmos  w=5u    l=0.4u   ng=2
-xd2bn    phi2b   p2d     vss    vss  sg13_hv_nmos  w=2u    l=0.45u  ng=2
+xd1apa   phi1am  ckb     vdd     vdd   sg13_hv_pmos  w=5u     l=0.4u   ng=1
+xd1apb   phi1a   ck2b    phi1am  vdd   sg13_hv_pmos  w=5u     l=0.4u   ng=1
+xd1ana   phi1a   ckb     vss     vss   sg13_hv_nmos  w=1u     l=0.45u  ng=1
+xd1anb   phi1a   ck2b    vss     vss   sg13_hv_nmos  w=1u     l=0.45u  ng=1
 
-xd2ap    phi2a   p2an    vdd    vdd  sg13_hv_pmos  w=5u    l=0.4u   ng=2
-xd2an    phi2a   p2an    vss    vss  sg13_hv_nmos  w=2u    l=0.45u  ng=2
-xi2abp   p2ad    p2an    vdd    vdd  sg13_hv_pmos  w=1u    l=0.4u   ng=1
-xi2abn   p2ad    p2an    vss    vss  sg13_hv_nmos  w=0.5u  l=0.45u  ng=1
-xd2abp   phi2ab  p2ad    vdd    vdd  sg13_hv_pmos  w=5u    l=0.4u   ng=2
-xd2abn   phi2ab  p2ad    vss    vss  sg13_hv_nmos  w=2u    l=0.45u  ng=2
+xd1abpa  phi1ab  ck      vdd     vdd   sg13_hv_pmos  w=2.5u   l=0.4u   ng=1
+xd1abpb  phi1ab  ck2     vdd     vdd   sg13_hv_pmos  w=2.5u   l=0.4u   ng=1
+xd1abna  phi1ab  ck      phi1abm vss   sg13_hv_nmos  w=2u     l=0.45u  ng=1
+xd1abnb  phi1abm ck2     vss     vss   sg13_hv_nmos  w=2u     l=0.45u  ng=1
 
-cp1n     p1n    vss  5f
-cp1an    p1an   vss  5f
-cp2n     p2n    vss  5f
-cp2an    p2an   vss  5f
+xd2pa    phi2m   ck1     vdd     vdd   sg13_hv_pmos  w=5u     l=0.4u   ng=1
+xd2pb    phi2    ck2     phi2m   vdd   sg13_hv_pmos  w=5u     l=0.4u   ng=1
+xd2na    phi2    ck1     vss     vss   sg13_hv_nmos  w=1u     l=0.45u  ng=1
+xd2nb    phi2    ck2     vss     vss   sg13_hv_nmos  w=1u     l=0.45u  ng=1
 
-* ------------------------------------------------------------------------------
-* Operating point
-* ------------------------------------------------------------------------------
-* From a cold start, Newton and gmin stepping stall on the latch loop and the
-* operating point falls back to a transient one. A guess on one request node
-* lets it converge directly at every corner, whatever the clock level.
-.nodeset v(req2)=1.5
+xd2bpa   phi2b   ck1b    vdd     vdd   sg13_hv_pmos  w=2.5u   l=0.4u   ng=1
+xd2bpb   phi2b   ck2b    vdd     vdd   sg13_hv_pmos  w=2.5u   l=0.4u   ng=1
+xd2bna   phi2b   ck1b    phi2bm  vss   sg13_hv_nmos  w=2u     l=0.45u  ng=1
+xd2bnb   phi2bm  ck2b    vss     vss   sg13_hv_nmos  w=2u     l=0.45u  ng=1
+
+xd2apa   phi2am  ck      vdd     vdd   sg13_hv_pmos  w=5u     l=0.4u   ng=1
+xd2apb   phi2a   ck2     phi2am  vdd   sg13_hv_pmos  w=5u     l=0.4u   ng=1
+xd2ana   phi2a   ck      vss     vss   sg13_hv_nmos  w=1u     l=0.45u  ng=1
+xd2anb   phi2a   ck2     vss     vss   sg13_hv_nmos  w=1u     l=0.45u  ng=1
+
+xd2abpa  phi2ab  ckb     vdd     vdd   sg13_hv_pmos  w=2.5u   l=0.4u   ng=1
+xd2abpb  phi2ab  ck2b    vdd     vdd   sg13_hv_pmos  w=2.5u   l=0.4u   ng=1
+xd2abna  phi2ab  ckb     phi2abm vss   sg13_hv_nmos  w=2u     l=0.45u  ng=1
+xd2abnb  phi2abm ck2b    vss     vss   sg13_hv_nmos  w=2u     l=0.45u  ng=1
 
 .ends clkgen

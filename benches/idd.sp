@@ -17,10 +17,11 @@ vinn innx cmi sin(0 {-vpk} 10k {trst})
 rinp inpx vinp 1k
 rinn innx vinn 1k
 
-* Gear and KLU: with the trapezoidal method or SPARSE, long runs stopped with
-* "timestep too small" just after clock edges.
-.option reltol=1e-4 rshunt=1e12 klu method=gear
-.tran 20n 20u uic
+* Gear with trtol=1, KLU and a 5 ns step limit: with the trapezoidal method,
+* SPARSE or larger steps, long runs stopped with "timestep too small" where
+* the phases switch.
+.option reltol=1e-4 rshunt=1e12 klu method=gear trtol=1
+.tran 5n 20u uic
 .meas tran isup avg i(vsup) from=10u to=20u
 .meas tran idd_ua param='-isup*1e6'
 .end

@@ -23,10 +23,11 @@ vinn innx 0 pwl(0 0 {tsup} {vdd/2} {tstep} {vdd/2} {tstep+tedge} {vdd/2-vstep/2}
 rinp inpx vinp 1k
 rinn innx vinn 1k
 
-* Gear and KLU: with the trapezoidal method or SPARSE, long runs stopped with
-* "timestep too small" just after clock edges.
-.option reltol=1e-4 rshunt=1e12 klu method=gear
-.tran 20n {tstop} uic
+* Gear with trtol=1, KLU and a 5 ns step limit: with the trapezoidal method,
+* SPARSE or larger steps, long runs stopped with "timestep too small" where
+* the phases switch.
+.option reltol=1e-4 rshunt=1e12 klu method=gear trtol=1
+.tran 5n {tstop} uic
 .control
 save v(voutp) v(voutn) v(vinp) v(vinn)
 run

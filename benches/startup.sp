@@ -29,10 +29,11 @@ rts1  ts1x test_sel1 1k
 vtst  tstx 0 0
 rtst  tstx test_step 1k
 
-* Gear and KLU: with the trapezoidal method or SPARSE, long runs stopped with
-* "timestep too small" just after clock edges.
-.option reltol=1e-4 rshunt=1e12 klu method=gear
-.tran 20n 60u uic
+* Gear with trtol=1, KLU and a 5 ns step limit: with the trapezoidal method,
+* SPARSE or larger steps, long runs stopped with "timestep too small" where
+* the phases switch.
+.option reltol=1e-4 rshunt=1e12 klu method=gear trtol=1
+.tran 5n 60u uic
 .control
 save v(vcm) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.x3p) v(xdut.x3n) v(voutp) v(voutn)
 run

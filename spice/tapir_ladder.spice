@@ -8,7 +8,7 @@
 * ------------------------------------------------------------------------------
 * Clocks, control and bias
 * ------------------------------------------------------------------------------
-xclk  clk phi1 phi1b phi1a phi1ab phi2 phi2b phi2a phi2ab vddd vdd vss  clkgen
+xclk  clk dphi1 dphi1b dphi1a dphi1ab dphi2 dphi2b dphi2a dphi2ab vddd vdd vss  clkgen
 xmux  rst test_en test_sel0 test_sel1 test_step x1p x1n x2p x2n x3p x3n voutp voutn
 + vtestp vtestn vcm rsth rsthb ten tenb st1 st1b st2 st2b st3 st3b st4 st4b
 + vddd vdd vss  testmux
@@ -45,4 +45,13 @@ cwx2p  x2p    vss 20f
 cwx2n  x2n    vss 20f
 cwx3p  x3p    vss 20f
 cwx3n  x3n    vss 20f
+* phase lines: about 1 mm of narrow Metal2 past all four integrators
+rwphi1 dphi1 phi1 100
+rwphi1b dphi1b phi1b 100
+rwphi1a dphi1a phi1a 100
+rwphi1ab dphi1ab phi1ab 100
+rwphi2 dphi2 phi2 100
+rwphi2b dphi2b phi2b 100
+rwphi2a dphi2a phi2a 100
+rwphi2ab dphi2ab phi2ab 100
 .ends tapir_ladder

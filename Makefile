@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 PYTHON  ?= python3
 CONFIG  := signoff/tapir_ladder.toml
+LONG    := sweeps/tapir_ladder_long.toml
 GENERATED := design/ladder.toml design/capset.json spice/integ*_caps.spice spice/single/integ*_caps.spice
 
 .PHONY: all caps regenerate response sfdr offset test pytest signoff clean
@@ -23,13 +24,11 @@ caps: regenerate
 # Main job: the whole filter's response at the typical corner
 # ------------------------------------------------------------------------------
 response:
-	signoff sim $(CONFIG) response --corner tt --samples 0
+	signoff sim $(LONG) response --corner tt --samples 0
 
 # ------------------------------------------------------------------------------
 # Sweeps too long for CI; record their figures in doc/runtime.rst
 # ------------------------------------------------------------------------------
-LONG := sweeps/tapir_ladder_long.toml
-
 sfdr:
 	signoff sim $(LONG) sfdr --corner tt --samples 0
 

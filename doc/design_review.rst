@@ -42,7 +42,7 @@ test or run exists and passes now.
        phi1 and is held in phi2, where the ADC and the benches sample it.
      - ``test_phasing_known_answer`` (20.00 kHz against 20.91 kHz); the
        response bench at every corner
-     - test passes; response see section 3
+     - test passes; the whole-filter response is listed in section 3
    * - R2
      - The DTFT of raw step samples gives +50 dB at 1 kHz and f3db near
        0.9 kHz on the ideal ladder.
@@ -63,15 +63,16 @@ test or run exists and passes now.
      - rst shorts the integrating capacitors only. The self-test waits 6 us
        after reset before its baseline strobe.
      - selftest prints each integrator's output common mode at injection
-     - bench written, see section 3
+     - bench written; its transient stops (section 3)
    * - R4
      - The corners never pair vddd 1.08 V with vdd 3.6 V, where a shifter
        sized for the locked corners stops clk or sticks rst.
      - high
      - Supplies are independent. The lvlshift bench runs at vddd 1.08 V with
        vdd 3.6 V (ss, -40 C) and vddd 1.32 V with vdd 2.7 V (ff, 125 C).
-     - lvlshift bench at the crossings
-     - see section 3
+     - lvlshift bench; project rows at tt (non-overlap 18.1 ns, advance
+       9.1 ns), the crossings run once outside CI (both met)
+     - met at tt; crossing rows not yet kept
    * - R5
      - At ff_hot with full swing and the common mode raised, the bootstrap
        gate reaches 5.6 V and the discharge device sees 5 V.
@@ -79,23 +80,23 @@ test or run exists and passes now.
      - The boot voltage is limited and the gate discharge is cascoded, so
        every Vgs, Vgd and Vds stays within vdd.
      - stress bench, margin to vdd of every bootsw device
-     - see section 3
+     - missed by 5 mV from edge feedthrough (pending)
    * - R6
      - In the hold phase the feedback factor rises to 0.95 and the load falls
        to a third, so an OTA with 60 degrees in transfer has 25 in hold.
      - medium
      - Both loops of every integrator are measured in both phases and the
        worst is printed.
-     - stability bench
-     - see section 3
+     - stability bench (Tian's probe, eight cases)
+     - met at all four corners: 70.7 and 68.7 degrees worst
    * - R7
      - About 11,400 simulated clock periods do not fit a 2-core machine in
        120 minutes.
      - high
      - Windows cut to what the slowest pole needs; faults aim at short
        benches; a CI table of runs, periods and seconds per period is kept.
-     - timed 20 us slice and the CI table in the run-time record
-     - see section 3
+     - the run-time record
+     - unmet: 10 to 25 s a period against 1.2 to 1.5 planned (pending)
    * - R8
      - A 64 dBc spur is 0.25 mV a side, below the error that default ngspice
        tolerances allow on the integrator nodes.
@@ -141,7 +142,7 @@ test or run exists and passes now.
      - The self-test strobes the test port one period before the step and
        compares the difference with the prediction.
      - selftest bench; a project row with mismatch samples
-     - bench written, see section 3
+     - bench written; its transient stops (section 3)
    * - S3
      - If the kit's deck omits or misjudges LU.b or a wide-metal spacing rule,
        a drawn integ1 with such a fault reports zero DRC errors.
@@ -159,3 +160,15 @@ test or run exists and passes now.
        gain and the settling on the extracted netlist at every corner.
      - not built yet (pending, with the layout)
      - not built
+
+3. State of the whole-filter runs
+=================================
+
+The whole-filter benches (response, idd, startup, selftest, sfdr, offset)
+are written, and the filter works on transistors at the typical corner: the
+first integrator's first step matches the ladder equations within 0.1 mV,
+and with ideal clock phases (an experiment) the whole response matches the
+equations of the rounded set. Runs with the real clock generator stop in
+ngspice with "timestep too small" where the phases switch; the failure
+record gives what was tried. Every row that such a stop leaves unmeasured is
+in signoff/pending.

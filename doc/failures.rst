@@ -89,16 +89,35 @@ clock starts once they are up.
 3.3 Runs stopping with "timestep too small"
 -------------------------------------------
 
-Long runs stopped at different points with "timestep too small", always
-naming vcm (or the node that feeds it), whatever source impedance or
-decoupling vcm had. Three causes were found. During the supply ramp every
-level shifter resolved at the same instant as vdd passed about 1.5 V; vddd
-now comes up first, so the shifters follow vdd instead. The SPARSE solver
-failed at points where KLU continues; the whole-circuit decks use KLU
-(``.noise`` does not, because KLU breaks it there). The remaining stops fall
-where clkgen's slow delay lines swing through their squaring inverters just
-after a clock edge. ``method=gear`` and looser tolerances only moved the
-stops. A first attempt that blamed the integration method was wrong.
+Whole-filter transients stop with "timestep too small", at a point that is
+fixed for a given netlist and set of options and moves with any change to
+either. Almost every stop falls 9 to 15 ns after a clock edge, where the
+phases switch, and the message names vcm, the first node that ngspice
+checks and one that touches every switch. What was tried, each on the
+same deck:
+
+- During the supply ramp every level shifter resolved at the same instant
+  as vdd passed 1.5 V. vddd now comes up first, which removed the stops
+  during the ramp in most runs.
+- ``method=gear``, ``trtol=1``, looser ``abstol``/``vntol``, ``gmin``,
+  removing ``rshunt``, KLU instead of SPARSE, step limits from 1 to 20 ns,
+  backward Euler (``xmu=0``): each moves the stop, none removes it. The
+  longest run with the real clock generator so far reached 81 us of the
+  142 us response record.
+- With the eight phases from ideal pulse sources (an experiment only, never
+  part of the design) the whole filter ran the full 142 us and gave
+  -0.05 dB at 1 kHz, 20.09 kHz and 53.8 dB at 100 kHz, as the ladder
+  equations of the rounded set predict. Skewing the complements by 1.5 ns or
+  slowing the ideal edges to 5 ns did not bring the stops back, so they come
+  from transistor drivers switching the large distributed gate load of the
+  phase lines, not from the phase timing.
+- An estimated wire resistance of 100 ohm on each phase line, between the
+  clock generator's drivers and the switches, moved the first stop from
+  2.5 us to 7 to 9 us in short trials.
+
+The cause inside the simulator is not found. The decks now use gear with
+``trtol=1``, KLU and a 5 ns step limit; which benches still stop in CI is
+listed in signoff/pending.
 
 3.4 Run time set by the clock generator
 ---------------------------------------

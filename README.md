@@ -22,7 +22,27 @@ integrator's own unit capacitor.
 
 ## Results
 
-RESULTS_TABLE
+The table below gives every figure measured so far. Source says whether it comes from the
+schematic on transistors, from the ladder equations (tools/capassign.py) or from a model; no
+layout is drawn yet. Run names the command that made it. Rows still open are in signoff/pending.
+
+| figure | limit | corner | value | source | run |
+|---|---|---|---|---|---|
+WHOLE_FILTER_ROWS
+| integrated noise, 20 Hz to 20 kHz (estimate from .noise) | 300 uVrms max | tt / ss_hot / ss_cold / ff_hot | 172.8 / 191.0 / 144.6 / 210.5 uVrms | schematic | `signoff sim signoff/tapir_ladder.toml noise` |
+| noise advantage of the assigned set (stretch) | 3 dB min | all | 0.23 dB (unmet) | schematic | same run |
+| noise advantage of the assigned set | reported | 125 C | 0.26 dB | ladder equations | `python3 tools/capassign.py assign design/ladder.toml` |
+| differential phase margin, worst of 8 cases | 60 deg min | all four | 70.7 deg (ss_cold) | schematic | `signoff sim signoff/tapir_ladder.toml stability` |
+| common-mode phase margin, worst of 8 cases | 45 deg min | all four | 68.7 deg (ss_hot) | schematic | same run |
+| clock non-overlap | 10 ns min | tt | 18.1 ns | schematic | `signoff sim signoff/tapir_ladder.toml lvlshift --corner tt` |
+| advance of phi1a/phi2a | 5 ns min | tt | 9.1 ns | schematic | same run |
+| bootsw on-resistance | 2000 ohm max | tt | 420 ohm | schematic | `signoff sim signoff/tapir_ladder.toml bootsw_ron --corner tt` |
+| bootsw on-resistance flatness | 5% max | tt | 2.6% | schematic | same run |
+| bootsw terminal voltage margin to vdd | 0 V min | tt | -5.3 mV (missed) | schematic | `signoff sim signoff/tapir_ladder.toml stress --corner tt` |
+| OTA open-loop gain | 66 dB min | tt | 78.9 dB | schematic | `signoff sim signoff/tapir_ladder.toml ota_ac --corner tt` |
+| test mux off leakage | 1 nA max | tt | 6e-5 nA | schematic | `signoff sim signoff/tapir_ladder.toml testmux --corner tt` |
+| f3db of the rounded capacitor set | 20 kHz +-0.5% | ideal | 20.09 kHz | ladder equations | `python3 tools/capassign.py assign design/ladder.toml` |
+| sampled kT/C noise of the assigned set | 200 uVrms target | 125 C | 188 uVrms | ladder equations | same run |
 
 ## Commands
 

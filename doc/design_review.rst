@@ -42,7 +42,8 @@ test or run exists and passes now.
        phi1 and is held in phi2, where the ADC and the benches sample it.
      - ``test_phasing_known_answer`` (20.00 kHz against 20.91 kHz); the
        response bench at every corner
-     - test passes; the whole-filter response is listed in section 3
+     - test passes; whole-filter response at tt 20.089 kHz (make response),
+       other corners in section 3
    * - R2
      - The DTFT of raw step samples gives +50 dB at 1 kHz and f3db near
        0.9 kHz on the ideal ladder.
@@ -168,7 +169,8 @@ The whole-filter benches (response, idd, startup, selftest, sfdr, offset)
 are written, and the filter works on transistors at the typical corner: the
 first integrator's first step matches the ladder equations within 0.1 mV,
 and with ideal clock phases (an experiment) the whole response matches the
-equations of the rounded set. Runs with the real clock generator stop in
-ngspice with "timestep too small" where the phases switch; the failure
-record gives what was tried. Every row that such a stop leaves unmeasured is
-in signoff/pending.
+equations of the rounded set. With the present solver settings the typical
+corner's response ran to the end outside CI (make response: -0.048 dB,
+20.089 kHz, 53.78 dB) and the supply current was measured in CI (317.7 uA).
+In CI the longer runs are stopped at their bench minutes, and every row that
+leaves unmeasured is in signoff/pending.

@@ -35,10 +35,14 @@ statistics (``rusage all``) over a slice after the supply ramp.
    * - whole filter with clkgen replaced by ideal phases (experiment only)
      - 350
      - 6.5
+   * - whole filter, gear with trtol=1, 5 ns step limit, KLU (the decks now)
+     - not counted
+     - 18 (the 142-period response at tt took 43 min of one core)
 
-The plan assumed 1.2 to 1.5 s a period. The clock generator's slow delay lines
-cost a factor of 2.7, and the remaining switching events at each phase edge
-still leave about 350 points a period.
+The plan assumed 1.2 to 1.5 s a period. The first clock generator's slow
+delay lines cost a factor of 2.7; the present one costs 512 time points a
+period alone, against 700 before. The settings that keep the whole filter
+running longest (section 3 of the failure record) are the most expensive.
 
 2. Windows
 ==========
@@ -53,9 +57,9 @@ each bench needs.
      - Periods a run
      - Reason
    * - response
-     - 182
-     - 6 in reset, 15 of baseline, 160 after the step (within 0.01 dB and
-       0.01% of a 250-period record on the ideal ladder)
+     - 142
+     - 6 in reset, 15 of baseline, 120 after the step (within 0.01 dB, 0.1%
+       and 0.2 dB of a 250-period record on the ideal ladder)
    * - sfdr
      - 247
      - 6 in reset, 140 to settle (start-up transient under -80 dBc on the
@@ -76,4 +80,13 @@ each bench needs.
 3. CI total
 ===========
 
-RUNTIME_TOTAL
+At 20 to 25 s a period the benches above need about 13 core-hours at their
+corners and samples (response 9 runs, sfdr 7, offset 5, selftest 7,
+startup 4, idd 1), against the 200 core-minutes that a 2-core machine can
+give in 120 minutes. CI therefore bounds each whole-filter run by its
+bench's minutes (response 20, idd, startup and selftest 10), and a run that
+reaches them counts as failed and stands in signoff/pending. sfdr, offset and
+the typical corner's full response run outside CI (make sfdr, make offset,
+make response), and their figures are recorded in the README. The budget row
+stands in signoff/pending as unmet. The last CI run on this 8-core machine took
+41 minutes in the spec check and about 45 minutes in all.

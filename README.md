@@ -28,7 +28,11 @@ layout is drawn yet. Run names the command that made it. Rows still open are in 
 
 | figure | limit | corner | value | source | run |
 |---|---|---|---|---|---|
-WHOLE_FILTER_ROWS
+| passband gain at 1 kHz, whole filter | -0.5 to 0.5 dB | tt | -0.048 dB (other corners not yet run to the end) | schematic | `make response` |
+| -3 dB frequency, whole filter | 19.4 to 20.6 kHz | tt | 20.089 kHz | schematic | `make response` |
+| attenuation at 100 kHz, whole filter | 45 dB min | tt | 53.78 dB | schematic | `make response` |
+| SFDR, 10 kHz at 1.6 Vppd | 64 dB min | all | not yet measured (signoff/pending) | schematic | `make sfdr` |
+| supply current while filtering, whole filter | 560 uA max | tt | 317.7 uA | schematic | `signoff run signoff/tapir_ladder.toml` (CI) |
 | integrated noise, 20 Hz to 20 kHz (estimate from .noise) | 300 uVrms max | tt / ss_hot / ss_cold / ff_hot | 172.8 / 191.0 / 144.6 / 210.5 uVrms | schematic | `signoff sim signoff/tapir_ladder.toml noise` |
 | noise advantage of the assigned set (stretch) | 3 dB min | all | 0.23 dB (unmet) | schematic | same run |
 | noise advantage of the assigned set | reported | 125 C | 0.26 dB | ladder equations | `python3 tools/capassign.py assign design/ladder.toml` |
@@ -50,11 +54,17 @@ On a fresh machine with the tools below:
 
 | command | what it does |
 |---|---|
-| `make response` | the main job: the whole filter on transistors at the typical corner, step response to gain, f3db and attenuation |
+| `make response` | the main job: the whole filter on transistors at the typical corner, step response to gain, f3db and attenuation (about an hour of one core) |
 | `make test` | the tests: regenerates the capacitor arrays and compares them, runs pytest, then `signoff run` on every configuration in signoff/ |
 
-`.ci/run` installs the Python packages it needs and runs `make test`'s steps, then prints
-signoff/pending.
+`.ci/run` installs the Python packages it needs, runs `make test`'s steps and prints
+signoff/pending. `make sfdr` and `make offset` run the two benches that are too long for CI.
+
+The whole-filter transients are the open problem of this release. A clock period costs 18 to 25 s
+of one core, so CI bounds each run by its bench's minutes, and the rows that those runs feed stand in
+signoff/pending; the typical corner's response, a 48-minute run, is met by `make response`. With
+other solver settings ngspice stopped such runs with "timestep too small" where the phases switch
+(doc/failures.rst, section 3.3, and doc/runtime.rst).
 
 ## Tools
 

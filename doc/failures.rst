@@ -116,8 +116,11 @@ same deck:
   2.5 us to 7 to 9 us in short trials.
 
 The cause inside the simulator is not found. The decks now use gear with
-``trtol=1``, KLU and a 5 ns step limit; which benches still stop in CI is
-listed in signoff/pending.
+``trtol=1``, KLU and a 5 ns step limit, and the phase lines carry the wire
+resistance. With these the typical corner's response ran its whole 142 us
+(48 minutes) and gave -0.048 dB, 20.089 kHz and 53.78 dB, and in CI no
+whole-filter run stopped before its bench minutes; the other corners and
+the samples have not yet been run to the end.
 
 3.4 Run time set by the clock generator
 ---------------------------------------

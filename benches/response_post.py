@@ -32,5 +32,6 @@ def main(argv=None):
     return measure.run_post("response_post", lambda path: figures(path, args.first, args.step, args.last, args.vstep),
                             args.file)
 
+
 if __name__ == "__main__":
     sys.exit(main())

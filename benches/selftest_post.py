@@ -67,5 +67,6 @@ def main():
     return measure.run_post("selftest_post", figures, "selftest.txt",
                             (measure.MeasureError, capassign.InputError))
 
+
 if __name__ == "__main__":
     sys.exit(main())

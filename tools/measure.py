@@ -9,6 +9,8 @@ integ4 holds it; the input is taken at the end of phi1, when integ1 samples.
 """
 
 import math
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -163,8 +165,6 @@ def run_post(name, compute, filename, errors=(MeasureError,)):
     compute returns a dict of figures.  Any listed error, a missing file among
     them, is printed and gives exit status 1, so signoff voids the run.
     """
-    import os
-    import sys
     path = Path(os.environ.get("SIGNOFF_DIR", ".")) / filename
     try:
         figures = compute(path)

@@ -6,7 +6,7 @@ CONFIG  := signoff/tapir_ladder.toml
 LONG    := sweeps/tapir_ladder_long.toml
 GENERATED := design/ladder.toml design/capset.json spice/integ*_caps.spice spice/single/integ*_caps.spice
 
-.PHONY: all caps regenerate response sfdr offset test pytest signoff clean
+.PHONY: all caps regenerate response response-long offset-long test pytest signoff clean
 
 all: caps
 
@@ -24,16 +24,16 @@ caps: regenerate
 # Main job: the whole filter's response at the typical corner
 # ------------------------------------------------------------------------------
 response:
-	signoff sim $(LONG) response --corner tt --samples 0
+	signoff sim $(CONFIG) response --corner tt --samples 0
 
 # ------------------------------------------------------------------------------
-# Sweeps too long for CI; record their figures in doc/runtime.rst
+# Long records against the CI windows; record their figures in doc/runtime.rst
 # ------------------------------------------------------------------------------
-sfdr:
-	signoff sim $(LONG) sfdr --corner tt --samples 0
+response-long:
+	signoff sim $(LONG) response --corner tt --samples 0 --at tstop=142u
 
-offset:
-	signoff sim $(LONG) offset --corner tt
+offset-long:
+	signoff sim $(LONG) offset --corner tt --samples 0 --at tstop=116u
 
 # ------------------------------------------------------------------------------
 # Tests

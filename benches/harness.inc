@@ -10,6 +10,18 @@
 .param tsup  = 2u
 
 * ------------------------------------------------------------------------------
+* Solver
+* ------------------------------------------------------------------------------
+* Every whole-filter deck runs with this setting and .tran {tmax} {tstop} uic.
+* It holds only because no transition of the circuit regenerates faster than
+* the solver can follow (clkgen, bootsw, the shifters): a step that diverges
+* on a clock edge is never recovered, because the PSP devices restart it from
+* the diverged Newton iterate. tmax is the step limit, and the setting is held
+* to run with it doubled as well.
+.param tmax  = 20n
+.option method=gear reltol=2e-3 rshunt=1e12 klu
+
+* ------------------------------------------------------------------------------
 * Clock: high in phi1, starting once the supplies are up
 * ------------------------------------------------------------------------------
 vclk   clkx  0     pulse(0 {vddd} {tsup} {tedge} {tedge} {tclk/2-tedge} {tclk})

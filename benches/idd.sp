@@ -1,6 +1,6 @@
 tapir-ladder idd: supply current while filtering a full-scale tone
 * ------------------------------------------------------------------------------
-* idd.sp    average vdd current over 10 periods
+* idd.sp    average supply current over 10 periods
 * ------------------------------------------------------------------------------
 .include benches/levels.inc
 .include benches/supplies.inc
@@ -17,11 +17,10 @@ vinn innx cmi sin(0 {-vpk} 10k {trst})
 rinp inpx vinp 1k
 rinn innx vinn 1k
 
-* Gear with trtol=1, KLU and a 5 ns step limit: with the trapezoidal method,
-* SPARSE or larger steps, long runs stopped with "timestep too small" where
-* the phases switch.
-.option reltol=1e-4 rshunt=1e12 klu method=gear trtol=1
-.tran 5n 20u uic
-.meas tran isup avg i(vsup) from=10u to=20u
-.meas tran idd_ua param='-isup*1e6'
+.param tstop = 20u
+.tran {tmax} {tstop} uic
+.meas tran isup  avg i(vsup)  from=10u to=20u
+.meas tran isupd avg i(vsupd) from=10u to=20u
+.meas tran idd_ua param='-(isup+isupd)*1e6'
+.meas tran iddd_ua param='-isupd*1e6'
 .end

@@ -28,16 +28,31 @@ xls      in     out    outb   vddd   vdd    0      lvlshift
 cout     out    0      0.4p
 coutb    outb   0      0.4p
 
-xclk     clk    phi1   phi1b  phi1a  phi1ab phi2   phi2b  phi2a  phi2ab
+* Loads are the gates on each phase line in the whole filter (stage,
+* cmfb, integ1 gating, tgate), as charge taken over a full swing, plus the
+* 100 fF and 100 Ohm of the top-level wire.
+xclk     clk    dphi1  dphi1b dphi1a dphi1ab dphi2 dphi2b dphi2a dphi2ab
 +        vddd   vddclk 0      clkgen
-cphi1    phi1   0      0.4p
-cphi1b   phi1b  0      0.4p
-cphi1a   phi1a  0      0.4p
-cphi1ab  phi1ab 0      0.4p
-cphi2    phi2   0      0.4p
-cphi2b   phi2b  0      0.4p
-cphi2a   phi2a  0      0.4p
-cphi2ab  phi2ab 0      0.4p
+rwphi1   dphi1   phi1    100
+rwphi1b  dphi1b  phi1b   100
+rwphi1a  dphi1a  phi1a   100
+rwphi1ab dphi1ab phi1ab  100
+rwphi2   dphi2   phi2    100
+rwphi2b  dphi2b  phi2b   100
+rwphi2a  dphi2a  phi2a   100
+rwphi2ab dphi2ab phi2ab  100
+* 54 um NMOS and 3 to 4 um PMOS gate
+cphi1    phi1    0       180f
+cphi2    phi2    0       180f
+* 99 um PMOS gate
+cphi1b   phi1b   0       200f
+cphi2b   phi2b   0       200f
+* 16 um NMOS gate
+cphi1a   phi1a   0       120f
+cphi2a   phi2a   0       120f
+* 40 um PMOS gate
+cphi1ab  phi1ab  0       140f
+cphi2ab  phi2ab  0       140f
 
 .ic v(in)=0 v(clk)=0
 .tran 0.5n 6.2u

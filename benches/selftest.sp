@@ -33,11 +33,8 @@ rts0  ts0x test_sel0 1k
 rts1  ts1x test_sel1 1k
 rtst  tstx test_step 1k
 
-* Gear with trtol=1, KLU and a 5 ns step limit: with the trapezoidal method,
-* SPARSE or larger steps, long runs stopped with "timestep too small" where
-* the phases switch.
-.option reltol=1e-4 rshunt=1e12 klu method=gear trtol=1
-.tran 5n 48u uic
+.param tstop = 48u
+.tran {tmax} {tstop} uic
 .control
 save v(vtestp) v(vtestn)
 run

@@ -2,24 +2,30 @@
 # ------------------------------------------------------------------------------
 # sfdr_post.py    SFDR of the settled tone record
 # ------------------------------------------------------------------------------
+import argparse
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 import measure  # noqa: E402
 
-FIRST, SAMPLES, TONE_BIN = 146, 100, 1
+SAMPLES, TONE_BIN = 100, 1
 
 
-def figures(path, fclk=1e6):
+def figures(path, first, fclk=1e6):
     time, (vout,) = measure.read_wrdata(path, 1)
-    record = measure.sample(time, vout, [(FIRST + n + 0.95) / fclk for n in range(SAMPLES)])
+    record = measure.sample(time, vout, [(first + n + 0.95) / fclk for n in range(SAMPLES)])
     value, spur = measure.sfdr_db(record, TONE_BIN)
     return {"sfdr_db": value, "spur_harmonic": spur}
 
 
-def main():
-    return measure.run_post("sfdr_post", figures, "sfdr.txt")
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--file", default="sfdr.txt")
+    parser.add_argument("--first", type=int, default=145, help="first period of the record")
+    args = parser.parse_args(argv)
+    return measure.run_post("sfdr_post", lambda path: figures(path, args.first), args.file)
+
 
 if __name__ == "__main__":
     sys.exit(main())

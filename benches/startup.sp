@@ -16,6 +16,12 @@ vcmsrc vcmx  0     pwl(0 0 {tsup/4} 0 {tsup/4+tramp} {vdd/2})
 rcm    vcmx  vcm   200
 ibench vdd   ibias pwl(0 0 {tsup/4} 0 {tsup/4+tramp} 10u)
 
+* Breakpoints every 2 ns over the ramp, as in supplies.inc, because every
+* latch and inverter on vdd passes its threshold while vdd rises. This
+* source drives nothing.
+vcomb  comb  0     pulse(0 1 {tsup/4} 2n 2n 2n 8n {tramp/8n})
+rcomb  comb  0     1meg
+
 rinp vcm vinp 1k
 rinn vcm vinn 1k
 vrst  rstx 0 0
@@ -29,11 +35,8 @@ rts1  ts1x test_sel1 1k
 vtst  tstx 0 0
 rtst  tstx test_step 1k
 
-* Gear with trtol=1, KLU and a 5 ns step limit: with the trapezoidal method,
-* SPARSE or larger steps, long runs stopped with "timestep too small" where
-* the phases switch.
-.option reltol=1e-4 rshunt=1e12 klu method=gear trtol=1
-.tran 5n 60u uic
+.param tstop = 60u
+.tran {tmax} {tstop} uic
 .control
 save v(vcm) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.x3p) v(xdut.x3n) v(voutp) v(voutn)
 run

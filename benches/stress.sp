@@ -38,9 +38,9 @@ vcommon   common 0    {vcm}
 set num_threads=1
 run
 
-let vgs = vector(14)
-let vgd = vector(14)
-let vds = vector(14)
+let vgs = vector(13)
+let vgd = vector(13)
+let vds = vector(13)
 
 * sample
 let vgs[0] = vecmax(abs(v(xswitch.gate) - v(out)))
@@ -73,44 +73,39 @@ let vgd[5] = vecmax(abs(v(xswitch.gate) - v(in)))
 let vds[5] = vecmax(abs(v(in) - v(xswitch.bottom)))
 
 * start
-let vgs[6] = vecmax(abs(v(on) - v(in)))
-let vgd[6] = vecmax(abs(v(on) - v(xswitch.lift)))
-let vds[6] = vecmax(abs(v(xswitch.lift) - v(in)))
-
-* startp
-let vgs[7] = vecmax(abs(v(onb) - v(in)))
-let vgd[7] = vecmax(abs(v(onb) - v(xswitch.lift)))
-let vds[7] = vecmax(abs(v(xswitch.lift) - v(in)))
+let vgs[6] = vecmax(abs(v(onb) - v(xswitch.bottom)))
+let vgd[6] = vecmax(abs(v(onb) - v(xswitch.lift)))
+let vds[6] = vecmax(abs(v(xswitch.lift) - v(xswitch.bottom)))
 
 * follow
-let vgs[8] = vecmax(abs(v(xswitch.gate) - v(xswitch.bottom)))
-let vgd[8] = vecmax(abs(v(xswitch.gate) - v(xswitch.lift)))
-let vds[8] = vecmax(abs(v(xswitch.lift) - v(xswitch.bottom)))
+let vgs[7] = vecmax(abs(v(xswitch.gate) - v(xswitch.bottom)))
+let vgd[7] = vecmax(abs(v(xswitch.gate) - v(xswitch.lift)))
+let vds[7] = vecmax(abs(v(xswitch.lift) - v(xswitch.bottom)))
 
 * release
-let vgs[9] = vecmax(abs(v(on) - v(vdd)))
-let vgd[9] = vecmax(abs(v(on) - v(xswitch.lift)))
-let vds[9] = vecmax(abs(v(xswitch.lift) - v(vdd)))
+let vgs[8] = vecmax(abs(v(on) - v(vdd)))
+let vgd[8] = vecmax(abs(v(on) - v(xswitch.lift)))
+let vds[8] = vecmax(abs(v(xswitch.lift) - v(vdd)))
 
 * balance
-let vgs[10] = vecmax(abs(v(onb) - v(xswitch.lift)))
-let vgd[10] = vecmax(abs(v(onb) - v(xswitch.lift)))
-let vds[10] = vecmax(abs(v(xswitch.lift) - v(xswitch.lift)))
+let vgs[9] = vecmax(abs(v(onb) - v(xswitch.lift)))
+let vgd[9] = vecmax(abs(v(onb) - v(xswitch.lift)))
+let vds[9] = vecmax(abs(v(xswitch.lift) - v(xswitch.lift)))
 
 * cascode
-let vgs[11] = vecmax(abs(v(vdd) - v(xswitch.middle)))
-let vgd[11] = vecmax(abs(v(vdd) - v(xswitch.gate)))
-let vds[11] = vecmax(abs(v(xswitch.gate) - v(xswitch.middle)))
+let vgs[10] = vecmax(abs(v(vdd) - v(xswitch.middle)))
+let vgd[10] = vecmax(abs(v(vdd) - v(xswitch.gate)))
+let vds[10] = vecmax(abs(v(xswitch.gate) - v(xswitch.middle)))
 
 * discharge
-let vgs[12] = vecmax(abs(v(onb) - 0))
-let vgd[12] = vecmax(abs(v(onb) - v(xswitch.middle)))
-let vds[12] = vecmax(abs(v(xswitch.middle) - 0))
+let vgs[11] = vecmax(abs(v(onb) - 0))
+let vgd[11] = vecmax(abs(v(onb) - v(xswitch.middle)))
+let vds[11] = vecmax(abs(v(xswitch.middle) - 0))
 
 * cancel
-let vgs[13] = vecmax(abs(v(on) - v(xswitch.middle)))
-let vgd[13] = vecmax(abs(v(on) - v(xswitch.middle)))
-let vds[13] = vecmax(abs(v(xswitch.middle) - v(xswitch.middle)))
+let vgs[12] = vecmax(abs(v(on) - v(xswitch.middle)))
+let vgd[12] = vecmax(abs(v(on) - v(xswitch.middle)))
+let vds[12] = vecmax(abs(v(xswitch.middle) - v(xswitch.middle)))
 * Worst case and margin
 let vgs_max = vecmax(vgs)
 let vgd_max = vecmax(vgd)

@@ -13,3 +13,15 @@ vsup   vdd   0     pwl(0 0 {tsup/4} 0 {3*tsup/4} {vdd})
 vcmsrc vcmx  0     pwl(0 0 {tsup/4} 0 {3*tsup/4} {vdd/2})
 rcm    vcmx  vcm   200
 ibench vdd   ibias pwl(0 0 {tsup/4} 0 {3*tsup/4} 10u)
+
+* ------------------------------------------------------------------------------
+* Time-step comb until the clock starts
+* ------------------------------------------------------------------------------
+* Every shifter, latch and inverter on vdd passes its threshold while vdd rises
+* through 0.4 to 0.8 V, and the amplifiers' outputs then come off the rail
+* before any CMFB refresh. Runs stopped there with "timestep too small", each
+* a few of the solver's steps into such an event. This source drives nothing.
+* Its edges put a breakpoint every 2 ns from the start of the vdd ramp until
+* the clock starts.
+vcomb  comb  0     pulse(0 1 {tsup/4} 2n 2n 2n 8n {3*tsup/32n})
+rcomb  comb  0     1meg

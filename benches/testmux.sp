@@ -8,6 +8,7 @@ testmux selection, settling and leakage bench
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .include ../spice/lvlshift.spice
+.include ../spice/tgate.spice
 .include ../spice/testmux.spice
 .option method=gear reltol=1e-4
 
@@ -56,26 +57,44 @@ rsel1    sel1s  sel1   1k
 rstep    steps  step   1k
 
 * ------------------------------------------------------------------------------
-* Device under test and loads
+* Device under test
 * ------------------------------------------------------------------------------
 xmux     rst    ten_in sel0   sel1   step   v1p    v1n    v2p    v2n    v3p    v3n
-+        v4p    v4n    vtestp vtestn vcm    rsth   rsthb  ten    tenb   st1    st1b
-+        st2    st2b   st3    st3b   st4    st4b   vddd   vdd    0      testmux
++        v4p    v4n    vtestp vtestn vcm    rsth   rsthb  ten    tenb   st1    st2
++        st3    st4    vddd   vdd    0      testmux
 
+* ------------------------------------------------------------------------------
+* Loads as in the filter
+* ------------------------------------------------------------------------------
+* The test port goes to the tester's converter.
 cadcp    vtestp 0      2p
 cadcn    vtestn 0      2p
-crsth    rsth   0      0.2p
-crsthb   rsthb  0      0.2p
-cten     ten    0      0.1p
-ctenb    tenb   0      0.1p
-cst1     st1    0      0.1p
-cst1b    st1b   0      0.1p
-cst2     st2    0      0.1p
-cst2b    st2b   0      0.1p
-cst3     st3    0      0.1p
-cst3b    st3b   0      0.1p
-cst4     st4    0      0.1p
-cst4b    st4b   0      0.1p
+
+* Reset switches of the integrating capacitors, two in each of four stages
+xrs1p    vcm    vcm    rsth   rsthb  vdd    0      tgate
+xrs1n    vcm    vcm    rsth   rsthb  vdd    0      tgate
+xrs2p    vcm    vcm    rsth   rsthb  vdd    0      tgate
+xrs2n    vcm    vcm    rsth   rsthb  vdd    0      tgate
+xrs3p    vcm    vcm    rsth   rsthb  vdd    0      tgate
+xrs3n    vcm    vcm    rsth   rsthb  vdd    0      tgate
+xrs4p    vcm    vcm    rsth   rsthb  vdd    0      tgate
+xrs4n    vcm    vcm    rsth   rsthb  vdd    0      tgate
+
+* Input gating of integ1
+xgnb     0      tenb   0      0      sg13_hv_nmos  w=1u    l=0.45u
+xgpb     vdd    tenb   vdd    vdd    sg13_hv_pmos  w=1u    l=0.4u
+xgnd     0      ten    0      0      sg13_hv_nmos  w=1u    l=0.45u
+xgpd     vdd    ten    vdd    vdd    sg13_hv_pmos  w=2u    l=0.4u
+
+* Reference branch gates of each stage
+xsn1     0      st1    0      0      sg13_hv_nmos  w=1u    l=0.45u
+xsp1     vdd    st1    vdd    vdd    sg13_hv_pmos  w=1u    l=0.4u
+xsn2     0      st2    0      0      sg13_hv_nmos  w=1u    l=0.45u
+xsp2     vdd    st2    vdd    vdd    sg13_hv_pmos  w=1u    l=0.4u
+xsn3     0      st3    0      0      sg13_hv_nmos  w=1u    l=0.45u
+xsp3     vdd    st3    vdd    vdd    sg13_hv_pmos  w=1u    l=0.4u
+xsn4     0      st4    0      0      sg13_hv_nmos  w=1u    l=0.45u
+xsp4     vdd    st4    vdd    vdd    sg13_hv_pmos  w=1u    l=0.4u
 
 .tran 1n 5.8u
 
@@ -130,7 +149,6 @@ cst4b    st4b   0      0.1p
 .meas tran s34 find v(st3) at=4.65u
 .meas tran s44 find v(st4) at=4.65u
 .meas tran s15 find par('max(max(v(st1),v(st2)),max(v(st3),v(st4)))') at=5.65u
-.meas tran b15 find par('min(min(v(st1b),v(st2b)),min(v(st3b),v(st4b)))') at=5.65u
 .meas tran rsth_on find par('v(rsth)-v(rsthb)') at=0.5u
 .meas tran ten_on  find par('v(ten)-v(tenb)') at=1.5u
 .meas tran st_high param='min(min(s11,s22),min(s33,s44))'
@@ -144,7 +162,31 @@ cst4b    st4b   0      0.1p
 .meas tran idlep find par('v(vtestp)-v(vcm)') at=5.7u
 .meas tran idlen find par('v(vtestn)-v(vcm)') at=5.7u
 
-.meas tran check_errors param='(st_high<0.9*vdd)+(max(st_low,st_low2)>0.1*vdd)+(b15<0.9*vdd)+(rsth_on<0.9*vdd)+(ten_on<0.9*vdd)+(max(abs(idlep),abs(idlen))>1m)'
+.meas tran check_errors param='(st_high<0.9*vdd)+(max(st_low,st_low2)>0.1*vdd)+(rsth_on<0.9*vdd)+(ten_on<0.9*vdd)+(max(abs(idlep),abs(idlen))>1m)'
+
+* ------------------------------------------------------------------------------
+* Shifter delays and edges
+* ------------------------------------------------------------------------------
+* Delays run from the middle of the vddd input to the middle of vdd, edges
+* from 10 to 90 % of vdd.
+.meas tran drr  trig v(rst) val='vddd/2' rise=1 targ v(rsth) val='vdd/2' rise=1
+.meas tran drf  trig v(rst) val='vddd/2' fall=1 targ v(rsth) val='vdd/2' fall=1
+.meas tran dbf  trig v(rst) val='vddd/2' rise=1 targ v(rsthb) val='vdd/2' fall=1
+.meas tran dbr  trig v(rst) val='vddd/2' fall=1 targ v(rsthb) val='vdd/2' rise=1
+.meas tran dtr  trig v(ten_in) val='vddd/2' rise=1 targ v(ten) val='vdd/2' rise=1
+.meas tran dtf  trig v(ten_in) val='vddd/2' fall=1 targ v(ten) val='vdd/2' fall=1
+.meas tran dsr  trig v(step) val='vddd/2' rise=1 targ v(st1) val='vdd/2' rise=1
+.meas tran dsf  trig v(step) val='vddd/2' fall=1 targ v(st1) val='vdd/2' fall=1
+.meas tran shift_delay_ns param='max(max(max(drr,drf),max(dbf,dbr)),max(max(dtr,dtf),max(dsr,dsf)))*1e9'
+.meas tran err  trig v(rsth) val='0.1*vdd' rise=1 targ v(rsth) val='0.9*vdd' rise=1
+.meas tran erf  trig v(rsth) val='0.9*vdd' fall=1 targ v(rsth) val='0.1*vdd' fall=1
+.meas tran ebr  trig v(rsthb) val='0.1*vdd' rise=1 targ v(rsthb) val='0.9*vdd' rise=1
+.meas tran ebf  trig v(rsthb) val='0.9*vdd' fall=1 targ v(rsthb) val='0.1*vdd' fall=1
+.meas tran etr  trig v(ten) val='0.1*vdd' rise=1 targ v(ten) val='0.9*vdd' rise=1
+.meas tran etf  trig v(ten) val='0.9*vdd' fall=1 targ v(ten) val='0.1*vdd' fall=1
+.meas tran esr  trig v(st1) val='0.1*vdd' rise=1 targ v(st1) val='0.9*vdd' rise=1
+.meas tran esf  trig v(st1) val='0.9*vdd' fall=1 targ v(st1) val='0.1*vdd' fall=1
+.meas tran shift_edge_ns param='max(max(max(err,erf),max(ebr,ebf)),max(max(etr,etf),max(esr,esf)))*1e9'
 
 .control
 set num_threads=1

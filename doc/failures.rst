@@ -50,21 +50,59 @@ node, which now discharges into the input. Two dummy devices cancel the
 remaining clock feedthrough on the rail-held nodes, from 13 to 34 mV down to
 5 to 7 mV over vdd. That excess is still there (section 4).
 
+The turn-on loop (lift, xpass, gate, xinput, boot capacitor) regenerated
+within a nanosecond at ff, 3.6 V and 125 C, and the whole-filter transients
+stopped on that edge (section 3.3). xpass is now 2/1 um, which limits the
+gate's steepest rise at ff_hot from 14 to 4.3 V/ns. That slower rise let the
+gate lag the top plate while the bottom plate was already rising, so xcharge
+drained the boost from 3.09 to 2.57 V at high input. A weak, long xcharge
+(0.5/2 um) fixed it and still refills the top plate in about 40 ns. The
+turn-off stopped runs as well (ff_hot, 40 ns step limit, 69.00 us, a falling
+edge), so xdischarge and xcancel are now 0.3/1.2 um and the gate falls in
+about 2.3 ns at ff_hot. A weaker pair (0.5/3 um) held the gate loosely in
+hold and let it dip 60 mV below ground. Weakening the cascode instead put
+4.3 V across it, so it stays strong. At ss and high input the slower xpass
+starts the turn-on 11.5 ns (ss_hot) and 29 ns (ss_cold) after the edge,
+against 3 to 4 ns before, which the 480 ns phase absorbs.
+
 2.3 Clock generator and test mux
 --------------------------------
 
 The first delay line had three inversions and the latch stuck with both
 phases high; a fourth was added. That design's delays were slow RC ramps
 (an L = 6 um inverter charging 80 fF), which set the time step of the whole
-filter (3.4 below). The present clkgen ramps a mirrored current of about
-1.5 uA into a small MIM, so each ramp is linear. In that rewrite, long-channel
-ramp inverters coupled the clock into the ramp node (4.8 V), fixed with a
-short switch in series with the mirror device; positive-feedback snaps on the
-ramps made the trapezoidal runs abort and were removed; driving the outputs
-from the squaring inverter gave 6.2 ns edges at ss_hot, fixed with one more
-inverter. The first shifter latch failed at vddd 0.9 V; doubling its
-pull-downs fixed it.
+filter (3.4 below). The second clkgen ramped a mirrored current of about
+1.5 uA into a small MIM, so each ramp was linear, but each ramp took 6 to
+12 ns to cross 0.4 to 0.6 vdd into a small squaring inverter, and the
+whole-filter runs stopped there (section 3.3). In that design, long-channel ramp
+inverters coupled the clock into the ramp node (4.8 V), positive-feedback
+snaps on the ramps made the trapezoidal runs abort, and driving the outputs
+from the squaring inverter gave 6.2 ns edges at ss_hot.
 
+The present clkgen has no ramp. One line of long-channel inverters
+(L = 3 um) carries both clock edges, with every node swinging rail to rail in
+at most 4.5 ns (ss_hot). Its first cut, a NOR latch with L = 2 um chains,
+gave only 5.2 ns of non-overlap and 2.6 ns of advance at tt, because each
+stage delayed about 0.8 ns. Stages of L = 4 um with a 0.6 um PMOS rose in
+7 to 8 ns at ss_hot, creeping as the old ramps did, so the PMOS is 1.2 um
+and L is 3 um. With six advance and three non-overlap stages the crossing at
+ss, -40 C, vdd 3.6 V gave only 8.7 ns of non-overlap and 3.9 ns of advance,
+because a long-channel delay follows mobility and that crossing, not ff_hot,
+is the fastest case. Five advance and nine non-overlap stages give 12.1 and
+7.25 ns there.
+
+The first shifter latch failed at vddd 0.9 V; doubling its pull-downs fixed
+it. The shifter cell of the test mux had narrow, long pull-ups (0.3/1.5 um),
+so its rising side crept into the output buffers in 1.6 to 3.6 ns. Each side
+now has a pull-up assist that switches on once the other side is pulled down
+and off once its own buffered output has followed, so every output edge is
+started by a pull-down, and the latch edges are 0.2 to 0.4 ns. The test mux
+lost its unused st1b to st4b drivers, and the select bits use bare latches
+without buffers, because they are static while filtering. It went from 162
+to 124 devices. When both select bits change at once, the pass-gate decode
+passes through the other codes for about a nanosecond (en4 rises to 1.68 V
+at tt). The production sequence changes one bit at a time, so this is not
+mended.
 3. Whole-circuit simulation
 ===========================
 
@@ -89,38 +127,73 @@ clock starts once they are up.
 3.3 Runs stopping with "timestep too small"
 -------------------------------------------
 
-Whole-filter transients stop with "timestep too small", at a point that is
-fixed for a given netlist and set of options and moves with any change to
-either. Almost every stop falls 9 to 15 ns after a clock edge, where the
-phases switch, and the message names vcm, the first node that ngspice
-checks and one that touches every switch. What was tried, each on the
-same deck:
+Whole-filter transients stopped with "timestep too small", at a point that
+is fixed for a given netlist and set of options and moves with any change to
+either. The message names vcm, the first node that ngspice checks, whatever
+node is at fault. The cause is a Newton divergence that ngspice never
+recovers from. The PSP devices are OSDI models, which are evaluated at the
+last Newton iterate and ignore the predictor with which built-in devices
+restart a rejected step, so every smaller retry starts from the diverged
+point. The first divergence must therefore be prevented. Each stop was
+traced by running again with every node saved shortly before it and listing
+the nodes that moved most in the last accepted step.
 
-- During the supply ramp every level shifter resolved at the same instant
-  as vdd passed 1.5 V. vddd now comes up first, which removed the stops
-  during the ramp in most runs.
-- ``method=gear``, ``trtol=1``, looser ``abstol``/``vntol``, ``gmin``,
-  removing ``rshunt``, KLU instead of SPARSE, step limits from 1 to 20 ns,
-  backward Euler (``xmu=0``): each moves the stop, none removes it. The
-  longest run with the real clock generator so far reached 81 us of the
-  142 us response record.
-- With the eight phases from ideal pulse sources (an experiment only, never
-  part of the design) the whole filter ran the full 142 us and gave
-  -0.05 dB at 1 kHz, 20.09 kHz and 53.8 dB at 100 kHz, as the ladder
-  equations of the rounded set predict. Skewing the complements by 1.5 ns or
-  slowing the ideal edges to 5 ns did not bring the stops back, so they come
-  from transistor drivers switching the large distributed gate load of the
-  phase lines, not from the phase timing.
-- An estimated wire resistance of 100 ohm on each phase line, between the
-  clock generator's drivers and the switches, moved the first stop from
-  2.5 us to 7 to 9 us in short trials.
+- clkgen's delay ramps crossing their squaring inverters (2.0 us, gear
+  reltol 1e-3, 20 ns). Fixed with the inverter delay line of 2.3. The same
+  setting with the new clkgen ran where the old one stopped at 2.51 us.
+- The bootstrap's turn-on at ff_hot (117.02 us with ideal phases) and its
+  turn-off (ff_hot, 40 ns limit, 69.00 us, and a slice at tt that stopped at
+  3.514 us on a phi1 fall while integ1's sonb rose). Fixed with the slower
+  xpass and discharge of 2.2. bootsw alone with gear reltol 1e-3 now runs
+  200 us at every corner with 20 and 40 ns limits, where four of those eight
+  runs stopped before.
+- Power-up. With the bench's 1 us vdd ramp, every shifter, latch and
+  inverter on vdd flipped while vdd passed 0.4 to 0.8 V (stops at 0.689 us
+  at tt with a 40 ns limit, 0.782 us at ss_cold and 1.065 us at ff_hot with
+  20 ns), and after the ramp the amplifiers' outputs came off the rail before
+  any CMFB refresh (1.567 us at tt, 40 ns). supplies.inc now puts a
+  breakpoint every 2 ns from the start of the vdd ramp until the clock starts.
+  This costs about 40 s a run.
 
-The cause inside the simulator is not found. The decks now use gear with
-``trtol=1``, KLU and a 5 ns step limit, and the phase lines carry the wire
-resistance. With these the typical corner's response ran its whole 142 us
-(48 minutes) and gave -0.048 dB, 20.089 kHz and 53.78 dB, and in CI no
-whole-filter run stopped before its bench minutes; the other corners and
-the samples have not yet been run to the end.
+The settings tried on a 12 us slice of the response deck (the typical-corner
+figures are iterations a period over 4 to 12 us) are listed below. All but
+the last use gear, KLU and rshunt=1e12.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Result
+   * - trapezoidal or gear, reltol 1e-3 or 1e-4, 2 to 20 ns, with the first
+       and second clkgen
+     - stops after 2 to 81 us (section 3.3 of the first record)
+   * - reltol 1e-4, trtol 1, 5 ns (first release)
+     - ran 142 us at every corner, 4,900 to 8,100 iterations a period
+   * - reltol 1e-3, trtol 3, 20 ns, new clkgen
+     - ran 12 us at tt, 2,553 iterations a period
+   * - the same with 40 ns
+     - stop at 0.689 us (power-up)
+   * - the same with chgtol 1e-13
+     - stop at 3.514 us (bootstrap turn-off)
+   * - reltol 1e-3, 20 ns
+     - ran 12 us at tt, 2,137 iterations a period
+   * - reltol 1e-3, trtol 5, 20 ns
+     - ran 12 us at tt, 2,209 iterations a period
+   * - reltol 1e-3, chgtol 1e-13, 20 ns
+     - stop at 1.564 us (power-up)
+   * - reltol 2e-3, 20 ns
+     - ran 12 us at tt, 1,431 iterations a period; stop at 0.809 us at
+       ss_cold and 0.696 us with 40 ns at tt (power-up)
+   * - reltol 2e-3, 20 ns, with the power-up comb and the new bootsw (the
+       decks now)
+     - ran 12 us at all four corners with 20 and 40 ns, 1,321 iterations a
+       period at tt
+   * - ideal phases (an experiment), reltol 1e-3, trtol 3, 20 ns
+     - ran 12 us at tt, 1,342 iterations a period
+
+Whether the setting holds over every whole-filter deck, corner and sample is
+shown by the signoff run itself, and the runs that end and those that do not
+are listed in the run-time record.
 
 3.4 Run time set by the clock generator
 ---------------------------------------
@@ -132,17 +205,46 @@ the points rejected. clkgen alone needed 650 time points a period: its
 non-overlap delays were slow RC ramps into inverters, and the whole circuit
 runs at the pace of its fastest local event.
 
+3.5 Short records
+-----------------
+
+The response is identified from 41 periods after the step (doc/runtime.rst).
+An equation-error fit of the difference equation alone was thrown off by the
+simulator's numerical noise. On the transistor record it read 0.18 dB at
+1 kHz and 19.69 kHz from 30 periods, and 1 uV of noise on the ideal ladder's
+samples moved it by 0.94 dB. A fixed number of Levenberg-Marquardt steps on
+the poles, minimising the output error, fixed that. Six periods of baseline
+before the step still left the offset's own settling and the step nearly
+alike, so that 0.2 uV of noise moved the gain by 0.08 dB. Twelve periods
+bring that to 0.004 dB.
+
+Fitting the start-up modes out of a short SFDR record was tried and dropped.
+With every harmonic and the four modes fitted from 140 samples, 1 uV of noise
+on the ideal ladder's samples read harmonic 2 at -54 dBc against -75 dBc,
+because the slowest modes and the low harmonics are nearly alike over that
+record. The sfdr deck keeps one settled tone period after 140 periods.
+
 4. Still open
 =============
 
 The items below failed and are not fixed yet. Each stands in signoff/pending
 where a row covers it.
 
-- bootsw: clock feedthrough at the 2 ns edges takes the largest terminal
-  voltage 5 to 7 mV over vdd at every corner (the bootsw_stress row).
+- bootsw: clock feedthrough in the first few hundred picoseconds of each
+  edge, before the on-driven dummies switch, takes the largest terminal
+  voltage 8.1 mV over vdd at tt and 6.3 mV at ff_hot (the bootsw_stress
+  row). Attempts, each at tt: a slower turn-on alone, -5.6 mV; slower
+  discharge pairs of 0.5/3, 0.5/2 and 0.3/1.2 um, -61, -21 and -8 mV; an
+  on-gated dummy on the bottom plate, -3.7 mV, rejected because that dummy
+  itself sees 3.46 V; smaller xrelease and xbalance, -5.3 mV. Driven from a
+  copy of integ1's own gating pair instead of the bench's 1 kOhm sources, the
+  excess is 27.9 mV, because onb leads on by one inverter and xdischarge's
+  kick lands before xcancel answers it. The stress bench still uses the
+  sources.
 - OTA: with the heaviest transfer load (beta 0.5, 3 pF, 2.5 pF integrating
   capacitor) the unity-gain frequency is 5.7 to 8.6 MHz, against 8 MHz. The
   integrators' own loads are lighter (stability bench: 10 to 44 MHz in
   transfer), and settling takes at most 340 ns against 400 ns.
-- clkgen: its shifter latch stops at vddd 0.8 V (ss, -40 C, 3.6 V), where the
-  lvlshift cell still works; 1.08 V is the specified minimum.
+- clkgen: its shifter and the lvlshift cell flip with vddd down to 0.9 V at
+  ss, -40 C and 3.6 V; at 0.8 V the lvlshift bench's operating point fails,
+  and which cell causes that was not found. 1.08 V is the specified minimum.

@@ -23,33 +23,42 @@ ctop       top    vss    10f                                                $ to
 * ------------------------------------------------------------------------------
 * Capacitor charging during hold
 * ------------------------------------------------------------------------------
-xcharge    top    gate   vdd    top   sg13_hv_pmos  w=2u    l=0.4u          $ refills top within 10 ns
-xground    bottom onb    vss    vss   sg13_hv_nmos  w=4u    l=0.45u         $ bottom plate down in 2 ns
+* xcharge is kept weak because it conducts from top to vdd while the gate
+* still lags top during the turn-on, which would drain the boost.
+xcharge    top    gate   vdd    top   sg13_hv_pmos  w=0.5u  l=2u            $ refills top in about 40 ns
+xground    bottom onb    vss    vss   sg13_hv_nmos  w=8u    l=0.45u         $ sinks lift's charge at the edge
+xhold      bottom vss                  cap_cmim      w=12u   l=12u          $ 216 fF, damps the bottom plate
 
 * ------------------------------------------------------------------------------
 * Gate drive during track
 * ------------------------------------------------------------------------------
-* lift is pulled to the input by a complementary pair, never to the bottom
-* plate, because the charge it dumps there lifts the top plate above vdd
-* at the rising edge. Every node here rests at a rail in hold, so xbalance
-* and xcancel inject charge of the opposite sign to the clock feedthrough,
-* which holds the overshoot past vdd at the edges to a few millivolts.
-xpass      gate   lift   top    top   sg13_hv_pmos  w=4u    l=0.4u          $ gate up in about 2 ns
+* lift is pulled to the bottom plate, so xpass sees the boot voltage from
+* the start and the gate charges like an RC. Held at the input instead,
+* lift lets the drive of xpass grow as the bottom plate rises, a
+* regenerative edge that stops the whole-filter transients at ss, 2.7 V
+* and -40 C.
+* The charge lift dumps on the bottom plate would lift the top plate above
+* vdd at the rising edge. xstart is a PMOS gated by onb, so most of it
+* leaves while xground still conducts, and xhold absorbs the rest. xstart
+* stops a threshold above the bottom plate and xfollow completes the tie.
+xpass      gate   lift   top    top   sg13_hv_pmos  w=1u    l=1u            $ gate up in 2 to 5 ns at every corner
 xinput     in     gate   bottom vss   sg13_hv_nmos  w=2u    l=0.45u         $ bottom plate follows in
-xstart     lift   on     in     vss   sg13_hv_nmos  w=1u    l=0.45u         $ lift down at low input
-xstartp    lift   onb    in     vdd   sg13_hv_pmos  w=2u    l=0.4u          $ lift down at high input
+xstart     lift   onb    bottom vdd   sg13_hv_pmos  w=2u    l=0.4u          $ lift down before xground opens
 xfollow    lift   gate   bottom vss   sg13_hv_nmos  w=1u    l=0.45u         $ lift on bottom plate while on
 xrelease   lift   on     vdd    vdd   sg13_hv_pmos  w=2u    l=0.4u          $ holds lift at vdd in hold
-xbalance   lift   onb    lift   vdd   sg13_hv_pmos  w=4u    l=0.4u          $ cancels feedthrough from on
+xbalance   lift   onb    lift   vdd   sg13_hv_pmos  w=2u    l=0.4u          $ cancels feedthrough from on
 cgate      gate   vss    5f                                                 $ wiring
 clift      lift   vss    5f                                                 $ wiring
 
 * ------------------------------------------------------------------------------
 * Cascoded gate discharge
 * ------------------------------------------------------------------------------
+* A small, long xdischarge slows the fall, as a fast edge also stops the
+* whole-filter transients, while the cascode stays strong so that middle
+* holds the drop above vdd.
 xcascode   gate   vdd    middle vss   sg13_hv_nmos  w=1u    l=0.45u         $ takes the drop above vdd
-xdischarge middle onb    vss    vss   sg13_hv_nmos  w=1u    l=0.45u         $ gate down in a few ns
-xcancel    middle on     middle vss   sg13_hv_nmos  w=1u    l=0.45u         $ cancels feedthrough from onb
+xdischarge middle onb    vss    vss   sg13_hv_nmos  w=0.3u  l=1.2u          $ gate down in 2 ns at ff
+xcancel    middle on     middle vss   sg13_hv_nmos  w=0.3u  l=1.2u          $ cancels feedthrough from onb
 cmiddle    middle vss    5f                                                 $ wiring
 
 .ends bootsw

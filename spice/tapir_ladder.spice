@@ -10,8 +10,7 @@
 * ------------------------------------------------------------------------------
 xclk  clk dphi1 dphi1b dphi1a dphi1ab dphi2 dphi2b dphi2a dphi2ab vddd vdd vss  clkgen
 xmux  rst test_en test_sel0 test_sel1 test_step x1p x1n x2p x2n x3p x3n voutp voutn
-+ vtestp vtestn vcm rsth rsthb ten tenb st1 st1b st2 st2b st3 st3b st4 st4b
-+ vddd vdd vss  testmux
++ vtestp vtestn vcm rsth rsthb ten tenb st1 st2 st3 st4 vddd vdd vss  testmux
 xbias ibias vbp vbpc vbnc vbn vdd vss  bias
 
 * ------------------------------------------------------------------------------

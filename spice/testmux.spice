@@ -3,118 +3,100 @@
 * ------------------------------------------------------------------------------
 
 .subckt testmux rst test_en test_sel0 test_sel1 test_step v1p v1n v2p v2n v3p v3n
-+ v4p v4n vtestp vtestn vcm rsth rsthb ten tenb st1 st1b st2 st2b st3 st3b st4 st4b
-+ vddd vdd vss
++ v4p v4n vtestp vtestn vcm rsth rsthb ten tenb st1 st2 st3 st4 vddd vdd vss
 
 * ------------------------------------------------------------------------------
 * Level shifters
 * ------------------------------------------------------------------------------
-* The shifter buffers drive about 0.4 pF, so reset and enable leave the cell
-* straight from them.
-xlsrst   rst        rsth  rsthb  vddd  vdd  vss  lvlshift
-xlsen    test_en    ten   tenb   vddd  vdd  vss  lvlshift
-xlssel0  test_sel0  sel0  sel0b  vddd  vdd  vss  lvlshift
-xlssel1  test_sel1  sel1  sel1b  vddd  vdd  vss  lvlshift
-xlsstep  test_step  step  stepb  vddd  vdd  vss  lvlshift
+* stepb is left open. The cell still needs its second buffer, which ends the
+* pull-up assist on that side.
+xlsrst   rst        rsth   rsthb  vddd  vdd  vss  lvlshift
+xlsen    test_en    ten    tenb   vddd  vdd  vss  lvlshift
+xlsstep  test_step  step   stepb  vddd  vdd  vss  lvlshift
+
+* ------------------------------------------------------------------------------
+* Select latches
+* ------------------------------------------------------------------------------
+* The selection is held through every measurement, so a bare latch is enough
+* and its outputs feed the decode directly. Both still switch in a few ns
+* with vddd at 1.08 V.
+xs0ip    sel0i  test_sel0  vddd   vddd  sg13_hv_pmos  w=4u    l=0.4u   ng=2   $ weak at 1.08 V and -40 C
+xs0in    sel0i  test_sel0  vss    vss   sg13_hv_nmos  w=1u    l=0.45u         $ minimum length
+xs0db    sel0b  test_sel0  vss    vss   sg13_hv_nmos  w=4u    l=0.45u  ng=2   $ only vddd on the gate
+xs0d     sel0   sel0i      vss    vss   sg13_hv_nmos  w=4u    l=0.45u  ng=2   $ only vddd on the gate
+xs0ub    sel0b  sel0       vdd    vdd   sg13_hv_pmos  w=0.3u  l=0.5u          $ flips with vddd at 0.9 V
+xs0u     sel0   sel0b      vdd    vdd   sg13_hv_pmos  w=0.3u  l=0.5u          $ flips with vddd at 0.9 V
+
+xs1ip    sel1i  test_sel1  vddd   vddd  sg13_hv_pmos  w=4u    l=0.4u   ng=2   $ weak at 1.08 V and -40 C
+xs1in    sel1i  test_sel1  vss    vss   sg13_hv_nmos  w=1u    l=0.45u         $ minimum length
+xs1db    sel1b  test_sel1  vss    vss   sg13_hv_nmos  w=4u    l=0.45u  ng=2   $ only vddd on the gate
+xs1d     sel1   sel1i      vss    vss   sg13_hv_nmos  w=4u    l=0.45u  ng=2   $ only vddd on the gate
+xs1ub    sel1b  sel1       vdd    vdd   sg13_hv_pmos  w=0.3u  l=0.5u          $ flips with vddd at 0.9 V
+xs1u     sel1   sel1b      vdd    vdd   sg13_hv_pmos  w=0.3u  l=0.5u          $ flips with vddd at 0.9 V
 
 * ------------------------------------------------------------------------------
 * Channel decode
 * ------------------------------------------------------------------------------
-* enNb = not (ten and sel == N-1), three-high NAND with wide pull-downs
-xe1pa    en1b  ten    vdd     vdd  sg13_hv_pmos  w=1u    l=0.4u   ng=1
-xe1pb    en1b  sel1b  vdd     vdd  sg13_hv_pmos  w=1u    l=0.4u   ng=1
-xe1pc    en1b  sel0b  vdd     vdd  sg13_hv_pmos  w=1u    l=0.4u   ng=1
-xe1na    en1b  ten    e1m1    vss  sg13_hv_nmos  w=1.5u  l=0.45u  ng=1
-xe1nb    e1m1  sel1b  e1m2    vss  sg13_hv_nmos  w=1.5u  l=0.45u  ng=1
-xe1nc    e1m2  sel0b  vss     vss  sg13_hv_nmos  w=1.5u  l=0.45u  ng=1
+* A pass tree steers ten to the selected channel. Every branch not taken is
+* held at vss, so each enable is driven at all times.
+xp12n    en12   sel1b  ten    vss   sg13_hv_nmos  w=1u    l=0.45u         $ small gate loads only
+xp12p    en12   sel1   ten    vdd   sg13_hv_pmos  w=2u    l=0.4u          $ small gate loads only
+xp12d    en12   sel1   vss    vss   sg13_hv_nmos  w=0.5u  l=0.45u         $ holds the idle branch
+xp34n    en34   sel1   ten    vss   sg13_hv_nmos  w=1u    l=0.45u         $ small gate loads only
+xp34p    en34   sel1b  ten    vdd   sg13_hv_pmos  w=2u    l=0.4u          $ small gate loads only
+xp34d    en34   sel1b  vss    vss   sg13_hv_nmos  w=0.5u  l=0.45u         $ holds the idle branch
 
-xe2pa    en2b  ten    vdd     vdd  sg13_hv_pmos  w=1u    l=0.4u   ng=1
-xe2pb    en2b  sel1b  vdd     vdd  sg13_hv_pmos  w=1u    l=0.4u   ng=1
-xe2pc    en2b  sel0   vdd     vdd  sg13_hv_pmos  w=1u    l=0.4u   ng=1
-xe2na    en2b  ten    e2m1    vss  sg13_hv_nmos  w=1.5u  l=0.45u  ng=1
-xe2nb    e2m1  sel1b  e2m2    vss  sg13_hv_nmos  w=1.5u  l=0.45u  ng=1
-xe2nc    e2m2  sel0   vss     vss  sg13_hv_nmos  w=1.5u  l=0.45u  ng=1
+xp1n     en1    sel0b  en12   vss   sg13_hv_nmos  w=1u    l=0.45u         $ small gate loads only
+xp1p     en1    sel0   en12   vdd   sg13_hv_pmos  w=2u    l=0.4u          $ small gate loads only
+xp1d     en1    sel0   vss    vss   sg13_hv_nmos  w=0.5u  l=0.45u         $ holds the idle branch
+xp2n     en2    sel0   en12   vss   sg13_hv_nmos  w=1u    l=0.45u         $ small gate loads only
+xp2p     en2    sel0b  en12   vdd   sg13_hv_pmos  w=2u    l=0.4u          $ small gate loads only
+xp2d     en2    sel0b  vss    vss   sg13_hv_nmos  w=0.5u  l=0.45u         $ holds the idle branch
+xp3n     en3    sel0b  en34   vss   sg13_hv_nmos  w=1u    l=0.45u         $ small gate loads only
+xp3p     en3    sel0   en34   vdd   sg13_hv_pmos  w=2u    l=0.4u          $ small gate loads only
+xp3d     en3    sel0   vss    vss   sg13_hv_nmos  w=0.5u  l=0.45u         $ holds the idle branch
+xp4n     en4    sel0   en34   vss   sg13_hv_nmos  w=1u    l=0.45u         $ small gate loads only
+xp4p     en4    sel0b  en34   vdd   sg13_hv_pmos  w=2u    l=0.4u          $ small gate loads only
+xp4d     en4    sel0b  vss    vss   sg13_hv_nmos  w=0.5u  l=0.45u         $ holds the idle branch
 
-xe3pa    en3b  ten    vdd     vdd  sg13_hv_pmos  w=1u    l=0.4u   ng=1
-xe3pb    en3b  sel1   vdd     vdd  sg13_hv_pmos  w=1u    l=0.4u   ng=1
-xe3pc    en3b  sel0b  vdd     vdd  sg13_hv_pmos  w=1u    l=0.4u   ng=1
-xe3na    en3b  ten    e3m1    vss  sg13_hv_nmos  w=1.5u  l=0.45u  ng=1
-xe3nb    e3m1  sel1   e3m2    vss  sg13_hv_nmos  w=1.5u  l=0.45u  ng=1
-xe3nc    e3m2  sel0b  vss     vss  sg13_hv_nmos  w=1.5u  l=0.45u  ng=1
+* Complements for the switch PMOS
+xi1p     en1b   en1    vdd    vdd   sg13_hv_pmos  w=2u    l=0.4u          $ four switch gates
+xi1n     en1b   en1    vss    vss   sg13_hv_nmos  w=1u    l=0.45u         $ four switch gates
+xi2p     en2b   en2    vdd    vdd   sg13_hv_pmos  w=2u    l=0.4u          $ four switch gates
+xi2n     en2b   en2    vss    vss   sg13_hv_nmos  w=1u    l=0.45u         $ four switch gates
+xi3p     en3b   en3    vdd    vdd   sg13_hv_pmos  w=2u    l=0.4u          $ four switch gates
+xi3n     en3b   en3    vss    vss   sg13_hv_nmos  w=1u    l=0.45u         $ four switch gates
+xi4p     en4b   en4    vdd    vdd   sg13_hv_pmos  w=2u    l=0.4u          $ four switch gates
+xi4n     en4b   en4    vss    vss   sg13_hv_nmos  w=1u    l=0.45u         $ four switch gates
 
-xe4pa    en4b  ten    vdd     vdd  sg13_hv_pmos  w=1u    l=0.4u   ng=1
-xe4pb    en4b  sel1   vdd     vdd  sg13_hv_pmos  w=1u    l=0.4u   ng=1
-xe4pc    en4b  sel0   vdd     vdd  sg13_hv_pmos  w=1u    l=0.4u   ng=1
-xe4na    en4b  ten    e4m1    vss  sg13_hv_nmos  w=1.5u  l=0.45u  ng=1
-xe4nb    e4m1  sel1   e4m2    vss  sg13_hv_nmos  w=1.5u  l=0.45u  ng=1
-xe4nc    e4m2  sel0   vss     vss  sg13_hv_nmos  w=1.5u  l=0.45u  ng=1
-
-xi1p     en1   en1b   vdd     vdd  sg13_hv_pmos  w=2u    l=0.4u   ng=1
-xi1n     en1   en1b   vss     vss  sg13_hv_nmos  w=1u    l=0.45u  ng=1
-xi2p     en2   en2b   vdd     vdd  sg13_hv_pmos  w=2u    l=0.4u   ng=1
-xi2n     en2   en2b   vss     vss  sg13_hv_nmos  w=1u    l=0.45u  ng=1
-xi3p     en3   en3b   vdd     vdd  sg13_hv_pmos  w=2u    l=0.4u   ng=1
-xi3n     en3   en3b   vss     vss  sg13_hv_nmos  w=1u    l=0.45u  ng=1
-xi4p     en4   en4b   vdd     vdd  sg13_hv_pmos  w=2u    l=0.4u   ng=1
-xi4n     en4   en4b   vss     vss  sg13_hv_nmos  w=1u    l=0.45u  ng=1
-
-cen1     en1     vss  10f
-cen1b    en1b    vss  10f
-cen2     en2     vss  10f
-cen2b    en2b    vss  10f
-cen3     en3     vss  10f
-cen3b    en3b    vss  10f
-cen4     en4     vss  10f
-cen4b    en4b    vss  10f
+cen12    en12   vss    5f
+cen34    en34   vss    5f
+cen1     en1    vss    10f
+cen1b    en1b   vss    10f
+cen2     en2    vss    10f
+cen2b    en2b   vss    10f
+cen3     en3    vss    10f
+cen3b    en3b   vss    10f
+cen4     en4    vss    10f
+cen4b    en4b   vss    10f
 
 * ------------------------------------------------------------------------------
 * Step outputs
 * ------------------------------------------------------------------------------
-* stN = step and enN. The complement takes one small extra inversion, so the
-* pair switches within a fraction of a nanosecond.
-xs1pa    s1n   step   vdd     vdd  sg13_hv_pmos  w=1u    l=0.4u   ng=1
-xs1pb    s1n   en1    vdd     vdd  sg13_hv_pmos  w=1u    l=0.4u   ng=1
-xs1na    s1n   step   s1m     vss  sg13_hv_nmos  w=1u    l=0.45u  ng=1
-xs1nb    s1m   en1    vss     vss  sg13_hv_nmos  w=1u    l=0.45u  ng=1
-xs1dp    st1   s1n    vdd     vdd  sg13_hv_pmos  w=2.5u  l=0.4u   ng=1
-xs1dn    st1   s1n    vss     vss  sg13_hv_nmos  w=1u    l=0.45u  ng=1
-xs1ip    s1d   s1n    vdd     vdd  sg13_hv_pmos  w=1u    l=0.4u   ng=1
-xs1in    s1d   s1n    vss     vss  sg13_hv_nmos  w=0.5u  l=0.45u  ng=1
-xs1bp    st1b  s1d    vdd     vdd  sg13_hv_pmos  w=2.5u  l=0.4u   ng=1
-xs1bn    st1b  s1d    vss     vss  sg13_hv_nmos  w=1u    l=0.45u  ng=1
-
-xs2pa    s2n   step   vdd     vdd  sg13_hv_pmos  w=1u    l=0.4u   ng=1
-xs2pb    s2n   en2    vdd     vdd  sg13_hv_pmos  w=1u    l=0.4u   ng=1
-xs2na    s2n   step   s2m     vss  sg13_hv_nmos  w=1u    l=0.45u  ng=1
-xs2nb    s2m   en2    vss     vss  sg13_hv_nmos  w=1u    l=0.45u  ng=1
-xs2dp    st2   s2n    vdd     vdd  sg13_hv_pmos  w=2.5u  l=0.4u   ng=1
-xs2dn    st2   s2n    vss     vss  sg13_hv_nmos  w=1u    l=0.45u  ng=1
-xs2ip    s2d   s2n    vdd     vdd  sg13_hv_pmos  w=1u    l=0.4u   ng=1
-xs2in    s2d   s2n    vss     vss  sg13_hv_nmos  w=0.5u  l=0.45u  ng=1
-xs2bp    st2b  s2d    vdd     vdd  sg13_hv_pmos  w=2.5u  l=0.4u   ng=1
-xs2bn    st2b  s2d    vss     vss  sg13_hv_nmos  w=1u    l=0.45u  ng=1
-
-xs3pa    s3n   step   vdd     vdd  sg13_hv_pmos  w=1u    l=0.4u   ng=1
-xs3pb    s3n   en3    vdd     vdd  sg13_hv_pmos  w=1u    l=0.4u   ng=1
-xs3na    s3n   step   s3m     vss  sg13_hv_nmos  w=1u    l=0.45u  ng=1
-xs3nb    s3m   en3    vss     vss  sg13_hv_nmos  w=1u    l=0.45u  ng=1
-xs3dp    st3   s3n    vdd     vdd  sg13_hv_pmos  w=2.5u  l=0.4u   ng=1
-xs3dn    st3   s3n    vss     vss  sg13_hv_nmos  w=1u    l=0.45u  ng=1
-xs3ip    s3d   s3n    vdd     vdd  sg13_hv_pmos  w=1u    l=0.4u   ng=1
-xs3in    s3d   s3n    vss     vss  sg13_hv_nmos  w=0.5u  l=0.45u  ng=1
-xs3bp    st3b  s3d    vdd     vdd  sg13_hv_pmos  w=2.5u  l=0.4u   ng=1
-xs3bn    st3b  s3d    vss     vss  sg13_hv_nmos  w=1u    l=0.45u  ng=1
-
-xs4pa    s4n   step   vdd     vdd  sg13_hv_pmos  w=1u    l=0.4u   ng=1
-xs4pb    s4n   en4    vdd     vdd  sg13_hv_pmos  w=1u    l=0.4u   ng=1
-xs4na    s4n   step   s4m     vss  sg13_hv_nmos  w=1u    l=0.45u  ng=1
-xs4nb    s4m   en4    vss     vss  sg13_hv_nmos  w=1u    l=0.45u  ng=1
-xs4dp    st4   s4n    vdd     vdd  sg13_hv_pmos  w=2.5u  l=0.4u   ng=1
-xs4dn    st4   s4n    vss     vss  sg13_hv_nmos  w=1u    l=0.45u  ng=1
-xs4ip    s4d   s4n    vdd     vdd  sg13_hv_pmos  w=1u    l=0.4u   ng=1
-xs4in    s4d   s4n    vss     vss  sg13_hv_nmos  w=0.5u  l=0.45u  ng=1
-xs4bp    st4b  s4d    vdd     vdd  sg13_hv_pmos  w=2.5u  l=0.4u   ng=1
-xs4bn    st4b  s4d    vss     vss  sg13_hv_nmos  w=1u    l=0.45u  ng=1
+* stN passes step while channel N is enabled and is held at vss otherwise,
+* so its edges are those of the step buffer.
+xst1n    st1    en1    step   vss   sg13_hv_nmos  w=1u    l=0.45u         $ two small gates at the stage
+xst1p    st1    en1b   step   vdd   sg13_hv_pmos  w=2u    l=0.4u          $ two small gates at the stage
+xst1d    st1    en1b   vss    vss   sg13_hv_nmos  w=0.5u  l=0.45u         $ holds st1 when not selected
+xst2n    st2    en2    step   vss   sg13_hv_nmos  w=1u    l=0.45u         $ two small gates at the stage
+xst2p    st2    en2b   step   vdd   sg13_hv_pmos  w=2u    l=0.4u          $ two small gates at the stage
+xst2d    st2    en2b   vss    vss   sg13_hv_nmos  w=0.5u  l=0.45u         $ holds st2 when not selected
+xst3n    st3    en3    step   vss   sg13_hv_nmos  w=1u    l=0.45u         $ two small gates at the stage
+xst3p    st3    en3b   step   vdd   sg13_hv_pmos  w=2u    l=0.4u          $ two small gates at the stage
+xst3d    st3    en3b   vss    vss   sg13_hv_nmos  w=0.5u  l=0.45u         $ holds st3 when not selected
+xst4n    st4    en4    step   vss   sg13_hv_nmos  w=1u    l=0.45u         $ two small gates at the stage
+xst4p    st4    en4b   step   vdd   sg13_hv_pmos  w=2u    l=0.4u          $ two small gates at the stage
+xst4d    st4    en4b   vss    vss   sg13_hv_nmos  w=0.5u  l=0.45u         $ holds st4 when not selected
 
 * ------------------------------------------------------------------------------
 * Test port switches
@@ -122,33 +104,33 @@ xs4bn    st4b  s4d    vss     vss  sg13_hv_nmos  w=1u    l=0.45u  ng=1
 * The worst on-resistance, about 2.5 kOhm, is at ss, 125 C and 2.7 V with the
 * signal just above vcm. Off leakage at ff and 125 C is near 10 pA per um of
 * width, far below 1 nA.
-xt1pn    v1p   en1    vtestp  vss  sg13_hv_nmos  w=3u    l=0.45u  ng=2
-xt1pp    v1p   en1b   vtestp  vdd  sg13_hv_pmos  w=6u    l=0.4u   ng=2
-xt1nn    v1n   en1    vtestn  vss  sg13_hv_nmos  w=3u    l=0.45u  ng=2
-xt1np    v1n   en1b   vtestn  vdd  sg13_hv_pmos  w=6u    l=0.4u   ng=2
+xt1pn    v1p    en1    vtestp vss   sg13_hv_nmos  w=3u    l=0.45u  ng=2   $ 2.5 kOhm with the PMOS
+xt1pp    v1p    en1b   vtestp vdd   sg13_hv_pmos  w=6u    l=0.4u   ng=2   $ carries the top of the range
+xt1nn    v1n    en1    vtestn vss   sg13_hv_nmos  w=3u    l=0.45u  ng=2   $ 2.5 kOhm with the PMOS
+xt1np    v1n    en1b   vtestn vdd   sg13_hv_pmos  w=6u    l=0.4u   ng=2   $ carries the top of the range
 
-xt2pn    v2p   en2    vtestp  vss  sg13_hv_nmos  w=3u    l=0.45u  ng=2
-xt2pp    v2p   en2b   vtestp  vdd  sg13_hv_pmos  w=6u    l=0.4u   ng=2
-xt2nn    v2n   en2    vtestn  vss  sg13_hv_nmos  w=3u    l=0.45u  ng=2
-xt2np    v2n   en2b   vtestn  vdd  sg13_hv_pmos  w=6u    l=0.4u   ng=2
+xt2pn    v2p    en2    vtestp vss   sg13_hv_nmos  w=3u    l=0.45u  ng=2   $ 2.5 kOhm with the PMOS
+xt2pp    v2p    en2b   vtestp vdd   sg13_hv_pmos  w=6u    l=0.4u   ng=2   $ carries the top of the range
+xt2nn    v2n    en2    vtestn vss   sg13_hv_nmos  w=3u    l=0.45u  ng=2   $ 2.5 kOhm with the PMOS
+xt2np    v2n    en2b   vtestn vdd   sg13_hv_pmos  w=6u    l=0.4u   ng=2   $ carries the top of the range
 
-xt3pn    v3p   en3    vtestp  vss  sg13_hv_nmos  w=3u    l=0.45u  ng=2
-xt3pp    v3p   en3b   vtestp  vdd  sg13_hv_pmos  w=6u    l=0.4u   ng=2
-xt3nn    v3n   en3    vtestn  vss  sg13_hv_nmos  w=3u    l=0.45u  ng=2
-xt3np    v3n   en3b   vtestn  vdd  sg13_hv_pmos  w=6u    l=0.4u   ng=2
+xt3pn    v3p    en3    vtestp vss   sg13_hv_nmos  w=3u    l=0.45u  ng=2   $ 2.5 kOhm with the PMOS
+xt3pp    v3p    en3b   vtestp vdd   sg13_hv_pmos  w=6u    l=0.4u   ng=2   $ carries the top of the range
+xt3nn    v3n    en3    vtestn vss   sg13_hv_nmos  w=3u    l=0.45u  ng=2   $ 2.5 kOhm with the PMOS
+xt3np    v3n    en3b   vtestn vdd   sg13_hv_pmos  w=6u    l=0.4u   ng=2   $ carries the top of the range
 
-xt4pn    v4p   en4    vtestp  vss  sg13_hv_nmos  w=3u    l=0.45u  ng=2
-xt4pp    v4p   en4b   vtestp  vdd  sg13_hv_pmos  w=6u    l=0.4u   ng=2
-xt4nn    v4n   en4    vtestn  vss  sg13_hv_nmos  w=3u    l=0.45u  ng=2
-xt4np    v4n   en4b   vtestn  vdd  sg13_hv_pmos  w=6u    l=0.4u   ng=2
+xt4pn    v4p    en4    vtestp vss   sg13_hv_nmos  w=3u    l=0.45u  ng=2   $ 2.5 kOhm with the PMOS
+xt4pp    v4p    en4b   vtestp vdd   sg13_hv_pmos  w=6u    l=0.4u   ng=2   $ carries the top of the range
+xt4nn    v4n    en4    vtestn vss   sg13_hv_nmos  w=3u    l=0.45u  ng=2   $ 2.5 kOhm with the PMOS
+xt4np    v4n    en4b   vtestn vdd   sg13_hv_pmos  w=6u    l=0.4u   ng=2   $ carries the top of the range
 
 * Idle tie: the test port rests at vcm whenever test_en is low.
-xtcpn    vcm   tenb   vtestp  vss  sg13_hv_nmos  w=3u    l=0.45u  ng=2
-xtcpp    vcm   ten    vtestp  vdd  sg13_hv_pmos  w=6u    l=0.4u   ng=2
-xtcnn    vcm   tenb   vtestn  vss  sg13_hv_nmos  w=3u    l=0.45u  ng=2
-xtcnp    vcm   ten    vtestn  vdd  sg13_hv_pmos  w=6u    l=0.4u   ng=2
+xtcpn    vcm    tenb   vtestp vss   sg13_hv_nmos  w=3u    l=0.45u  ng=2   $ as the channel switches
+xtcpp    vcm    ten    vtestp vdd   sg13_hv_pmos  w=6u    l=0.4u   ng=2   $ as the channel switches
+xtcnn    vcm    tenb   vtestn vss   sg13_hv_nmos  w=3u    l=0.45u  ng=2   $ as the channel switches
+xtcnp    vcm    ten    vtestn vdd   sg13_hv_pmos  w=6u    l=0.4u   ng=2   $ as the channel switches
 
-ctestp   vtestp  vss  20f
-ctestn   vtestn  vss  20f
+ctestp   vtestp vss    20f
+ctestn   vtestn vss    20f
 
 .ends testmux

@@ -58,6 +58,75 @@ def test_baseline_is_subtracted(ideal_step):
 
 
 # ------------------------------------------------------------------------------
+# Identified response from a short record
+# ------------------------------------------------------------------------------
+
+def short_record(ladder, scale=1.0, offset=0.0, step_at=12, length=53, vstep=0.4):
+    """Ideal ladder from reset release: an offset settling, then a step."""
+    settling = offset * lz.step_response(ladder, length + 10)[10:]
+    stepped = np.r_[np.zeros(step_at), vstep * scale * lz.step_response(ladder, length - step_at)]
+    inputs = np.r_[np.zeros(step_at), np.full(length - step_at, vstep)]
+    return settling + stepped, inputs
+
+
+def identified_figures(output, inputs):
+    b, a = ms.identify(output, inputs)
+    return ms.response_figures(ms.impulse(b, a, 4000), FCLK)
+
+
+def test_identified_known_answer(written_ladder):
+    figures = identified_figures(*short_record(written_ladder, offset=0.004))
+    assert figures["gain_1k_db"] == pytest.approx(0.00, abs=0.01)
+    assert figures["f3db_khz"] == pytest.approx(20.00, abs=0.02)
+    assert figures["atten_100k_db"] == pytest.approx(53.9, abs=0.1)
+
+
+def test_identification_stands_simulator_noise(written_ladder):
+    # 1 uV on each sample put the equation-error fit alone 0.1 dB and 0.5% off
+    output, inputs = short_record(written_ladder, offset=0.004)
+    noisy = output + 1e-6 * np.random.default_rng(7).standard_normal(len(output))
+    figures = identified_figures(noisy, inputs)
+    assert figures["gain_1k_db"] == pytest.approx(0.00, abs=0.01)
+    assert figures["f3db_khz"] == pytest.approx(20.00, abs=0.02)
+    assert figures["atten_100k_db"] == pytest.approx(53.9, abs=0.2)
+
+
+def test_identified_output_off_by_two(written_ladder):
+    figures = identified_figures(*short_record(written_ladder, scale=0.5))
+    assert figures["gain_1k_db"] == pytest.approx(-6.02, abs=0.02)
+
+
+def test_identified_inverted_output_is_refused(written_ladder):
+    with pytest.raises(ms.MeasureError, match="inverted"):
+        identified_figures(*short_record(written_ladder, scale=-1.0))
+
+
+def test_identification_refuses_a_record_of_another_order(written_ladder):
+    output, inputs = short_record(written_ladder)
+    bent = output + 0.05 * np.sin(0.9 * np.arange(len(output))) * (inputs > 0)
+    with pytest.raises(ms.MeasureError, match="residual"):
+        ms.identify(bent, inputs)
+
+
+@pytest.mark.parametrize("length", [12, 39])
+def test_identification_refuses_short_records(written_ladder, length):
+    output, inputs = short_record(written_ladder, step_at=3, length=length)
+    with pytest.raises(ms.MeasureError, match="too few"):
+        ms.identify(output, inputs)
+
+
+def test_identification_refuses_unequal_records(written_ladder):
+    output, inputs = short_record(written_ladder)
+    with pytest.raises(ms.MeasureError, match="length"):
+        ms.identify(output, inputs[:-1])
+
+
+def test_impulse_of_first_order_section():
+    h = ms.impulse([0.0, 0.5], [1.0, -0.5], 5)
+    assert h == pytest.approx([0.0, 0.5, 0.25, 0.125, 0.0625])
+
+
+# ------------------------------------------------------------------------------
 # Post script on a written record
 # ------------------------------------------------------------------------------
 
@@ -78,9 +147,19 @@ def write_record(path, written_ladder, scale=1.0, step_period=31):
 
 def test_post_script_on_ideal_record(tmp_path, written_ladder):
     write_record(tmp_path / "response.txt", written_ladder)
-    result = response_post.figures(tmp_path / "response.txt", 20, 31, 290, 0.4)
-    assert result["gain_1k_db"] == pytest.approx(0.0, abs=0.01)
-    assert result["f3db_khz"] == pytest.approx(20.0, abs=0.02)
+    for method in ("identify", "difference"):
+        result = response_post.figures(tmp_path / "response.txt", 20, 31, 290, 0.4, method)
+        assert result["gain_1k_db"] == pytest.approx(0.0, abs=0.01)
+        assert result["f3db_khz"] == pytest.approx(20.0, abs=0.02)
+
+
+def test_post_script_short_window(tmp_path, written_ladder, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_record(tmp_path / "response.txt", written_ladder, step_period=19)
+    assert response_post.main([]) == 0
+    write_record(tmp_path / "response.txt", written_ladder, scale=0.5, step_period=19)
+    result = response_post.figures(tmp_path / "response.txt", 7, 19, 60, 0.4)
+    assert result["gain_1k_db"] == pytest.approx(-6.02, abs=0.02)
 
 
 def test_post_script_refuses_missing_and_garbled(tmp_path, written_ladder, monkeypatch):
@@ -127,3 +206,12 @@ def test_sfdr_refuses_bad_record():
     ({"a": 1.0, "b": -3.0}, False, ("a", 1.0)), ({"a": -3.0, "b": 1.0}, False, ("b", 1.0))])
 def test_worst_in_both_orders(values, lowest, expected):
     assert ms.worst(values, lowest) == expected
+
+
+def test_post_script_compares_with_long_record(tmp_path, written_ladder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_record(tmp_path / "response.txt", written_ladder, step_period=19)
+    assert response_post.main(["--long", "141"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["f3db_khz"]) == pytest.approx(20.0, abs=0.02)
+    assert float(printed["f3db_khz_long"]) == pytest.approx(20.0, abs=0.02)

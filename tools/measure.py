@@ -129,6 +129,125 @@ def check_step(sampled_input, baseline_count, declared):
 
 
 # ------------------------------------------------------------------------------
+# Identified response from a short record
+# ------------------------------------------------------------------------------
+
+def _all_pole(a, x):
+    """y[n] = x[n] - a1 y[n-1] - ... - ak y[n-k], from rest."""
+    y = np.zeros(len(x))
+    for n in range(len(x)):
+        acc = x[n]
+        for k in range(1, min(n, len(a) - 1) + 1):
+            acc -= a[k] * y[n - k]
+        y[n] = acc
+    return y
+
+
+def _output_fit(a, output, inputs):
+    """Best b, constant and initial state for given poles: residual and those."""
+    count, order = len(output), len(a) - 1
+    columns = [_all_pole(a, np.r_[np.zeros(k), inputs[:count - k]]) for k in range(order + 1)]
+    columns.append(_all_pole(a, np.ones(count)))
+    for k in range(order):
+        columns.append(_all_pole(a, np.eye(count)[k]))
+    matrix = np.column_stack(columns)
+    theta, *_ = np.linalg.lstsq(matrix, output, rcond=None)
+    return output - matrix @ theta, theta
+
+
+def _fit(output, inputs, order, fit_tolerance, iterations):
+    """a(q) y = b(q) u + c from a free initial state: a and the linear terms.
+
+    An equation-error fit gives the first poles, and a fixed number of
+    Levenberg-Marquardt steps on the poles then minimises the output error,
+    which the simulator's numerical noise does not bias.  The largest
+    residual must stay under fit_tolerance of the output's range.
+    """
+    y = np.asarray(output, dtype=float)
+    u = np.asarray(inputs, dtype=float)
+
+    # Equation error: first poles
+    rows = len(y) - order
+    matrix = np.column_stack([-y[order - k:len(y) - k] for k in range(1, order + 1)]
+                             + [u[order - k:len(y) - k] for k in range(order + 1)] + [np.ones(rows)])
+    theta, *_ = np.linalg.lstsq(matrix, y[order:], rcond=None)
+    a = np.r_[1.0, theta[:order]]
+
+    # Output error: poles refined
+    residual, linear = _output_fit(a, y, u)
+    cost, damping = residual @ residual, 1e-2
+    for _ in range(iterations):
+        jacobian = np.empty((len(y), order))
+        for k in range(order):
+            nudge = np.zeros(order + 1)
+            nudge[k + 1] = 1e-7
+            jacobian[:, k] = (_output_fit(a + nudge, y, u)[0] - residual) / 1e-7
+        normal = jacobian.T @ jacobian
+        step = np.linalg.solve(normal + damping * np.diag(np.diag(normal)), -jacobian.T @ residual)
+        trial = a + np.r_[0.0, step]
+        trial_residual, trial_linear = _output_fit(trial, y, u)
+        if trial_residual @ trial_residual < cost:
+            a, residual, linear = trial, trial_residual, trial_linear
+            cost, damping = residual @ residual, damping / 3
+        else:
+            damping *= 10
+
+    worst = np.max(np.abs(residual))
+    if not np.isfinite(worst) or worst > fit_tolerance * np.ptp(y):
+        raise MeasureError(f"fit residual {worst:.3g} V is over {fit_tolerance:g} of the record's range")
+    if np.max(np.abs(np.roots(a))) >= 1:
+        raise MeasureError("the identified response is unstable")
+    return a, linear
+
+
+def identify(output, inputs, order=4, fit_tolerance=1e-3, iterations=40):
+    """Difference equation b(z)/a(z) of the sampled filter from a short record.
+
+    The model is a(q) y = b(q) u + c from a free initial state, so the record
+    may start a few periods after reset release, before the offset and the
+    modes left by the reset have settled.  A record that is not the response
+    of a filter of that order is refused.
+    """
+    y = np.asarray(output, dtype=float)
+    u = np.asarray(inputs, dtype=float)
+    if y.shape != u.shape or y.ndim != 1:
+        raise MeasureError("output and input records differ in length")
+    if len(y) < 4 * (2 * order + 2):
+        raise MeasureError(f"{len(y)} samples are too few to identify order {order}")
+    if np.ptp(u) <= 0 or np.ptp(y) <= 0:
+        raise MeasureError("the record holds no step")
+    a, linear = _fit(y, u, order, fit_tolerance, iterations)
+    return linear[:order + 1], a
+
+
+def settled_value(output, order=4, fit_tolerance=1e-2, iterations=40):
+    """Final value of an unforced record after reset release.
+
+    The same model with no input: the final value is c / a(1).
+    """
+    y = np.asarray(output, dtype=float)
+    if y.ndim != 1 or len(y) < 4 * (order + 2):
+        raise MeasureError(f"{len(y)} samples are too few to settle order {order}")
+    if np.ptp(y) <= 0:
+        raise MeasureError("the record is constant")
+    a, linear = _fit(y, np.zeros(len(y)), order, fit_tolerance, iterations)
+    if abs(np.sum(a)) < 1e-12:
+        raise MeasureError("the record does not settle")
+    return linear[order + 1] / np.sum(a)
+
+
+def impulse(b, a, length):
+    """Impulse response of b(z)/a(z), a[0] = 1."""
+    h = np.zeros(length)
+    for n in range(length):
+        acc = b[n] if n < len(b) else 0.0
+        for k in range(1, min(n, len(a) - 1) + 1):
+            acc -= a[k] * h[n - k]
+        h[n] = acc
+    return h
+
+
+# ------------------------------------------------------------------------------
 # Spectrum
 # ------------------------------------------------------------------------------
 

@@ -82,10 +82,6 @@ cphi2ab  phi2ab  0       140f
 
 .meas tran phi1_width_ns param='(t1f-t1r)*1e9'
 .meas tran phi2_width_ns param='(t2f2-t2r)*1e9'
-.meas tran gap12 param='min(t2r,t2ar)-max(t1f,t1af)'
-.meas tran gap21 param='min(t1r,t1ar)-max(t2f,t2af)'
-.meas tran nonoverlap_ns param='min(gap12,gap21)*1e9'
-.meas tran advance_ns param='min(t1f-t1af,t2f2-t2af2)*1e9'
 
 * ------------------------------------------------------------------------------
 * Complement alignment and edge rates
@@ -103,6 +99,17 @@ cphi2ab  phi2ab  0       140f
 .meas tran skew2  param='max(abs(t2br-t2f),abs(t2bf-t2r))'
 .meas tran skew2a param='max(abs(t2abr-t2af),abs(t2abf-t2ar))'
 .meas tran skew_ns param='max(max(skew1,skew1a),max(skew2,skew2a))*1e9'
+
+* ------------------------------------------------------------------------------
+* Non-overlap and advance over all eight lines
+* ------------------------------------------------------------------------------
+* A family is off once its last line is off and on once its first line is on.
+.meas tran gap12 param='min(min(t2r,t2ar),min(t2bf,t2abf))-max(max(t1f,t1af),max(t1br,t1abr))'
+.meas tran gap21 param='min(min(t1r,t1ar),min(t1bf,t1abf))-max(max(t2f,t2af),max(t2br,t2abr))'
+.meas tran nonoverlap_ns param='min(gap12,gap21)*1e9'
+.meas tran advance1 param='min(t1f,t1br)-max(t1af,t1abr)'
+.meas tran advance2 param='min(t2f,t2br)-max(t2af,t2abr)'
+.meas tran advance_ns param='min(advance1,advance2)*1e9'
 
 .meas tran p1rise trig v(phi1) val='0.1*vdd' rise=1 td=2.0u targ v(phi1) val='0.9*vdd' rise=1 td=2.0u
 .meas tran p1fall trig v(phi1) val='0.9*vdd' fall=1 td=2.0u targ v(phi1) val='0.1*vdd' fall=1 td=2.0u

@@ -2,9 +2,9 @@
 .. design_review.rst    review findings of the tapir-ladder plan
 .. ------------------------------------------------------------------------------
 
-=========================
+==========================
 tapir-ladder design review
-=========================
+==========================
 
 1. Scope
 ========
@@ -162,7 +162,85 @@ test or run exists and passes now.
      - not built yet (pending, with the layout)
      - not built
 
-3. State of the whole-filter runs
+3. Review of the clock generator and the test mux
+=================================================
+
+The clock generator (one long-channel inverter delay line with chain-stage
+taps) and the lean test mux (shifters with a pull-up assist, bare select
+latches, a pass-gate decode) changed the architecture, so they were reviewed
+by a reviewer who had no part in them, given the specification, the plan and
+the netlists. The cases were worked through the supply crossings, power-up
+with vddd first, the test sequence and the whole-filter transients. The table
+below lists the faults found, in the same form as section 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 20 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - C1
+     - With the first shifter assist (2/0.4 um), the whole filter stopped with
+       "timestep too small" at 22.5013 us at tt, where test_step falls with
+       clk, in the clock shifter and the step shifter.
+     - high
+     - The assist devices are 0.6/0.6 um, so the assisted side rises in about
+       a nanosecond instead of 0.2 ns.
+     - selftest at every corner and sample in the signoff run, whose launch
+       edges always coincide with clk
+     - the 24.5 us slice runs through; the signoff run is in section 4
+   * - C2
+     - The bench's non-overlap and advance left out the complements, which
+       lag their true phases by up to 3.96 ns (ss_hot), so the bench read
+       12.32 ns of non-overlap where all eight lines give 11.30 ns
+       (ff, -40 C, 3.6 V).
+     - low
+     - benches/lvlshift.sp takes both figures over all eight lines.
+     - clk_nonoverlap and clk_advance
+     - mended: 16.58 and 14.16 ns at tt
+   * - C3
+     - The fastest clock case, ff at -40 C and 3.6 V (11.30 ns of
+       non-overlap), was in no run, and the failure record named ss at
+       -40 C and 3.6 V the fastest.
+     - low
+     - The crossings take ff, -40 C, 3.6 V and vddd 1.32 V as well, and the
+       record is corrected.
+     - ``signoff sim signoff/tapir_ladder.toml lvlshift --corner ff_hot
+       --at temp=-40``: 11.30 ns and 9.69 ns, both met
+     - run once; the crossings are listed in signoff/pending
+   * - C4
+     - Every change of test_sel connects two channels to the test port for
+       0.25 to 0.94 ns, and a change of both bits (01 to 10, which the
+       self-test bench makes at 24 us) lifts a third enable to 2.87 V at ss,
+       -40 C, 3.6 V. It is harmless there only because rst rises in the
+       same nanosecond.
+     - low
+     - test_sel changes only while rst is high. The sequencer will keep that
+       rule; the self-test bench keeps its sequence for now.
+     - the sequencer's logic bench (not built)
+     - open (signoff/pending, sequencer)
+   * - C5
+     - The benches ramp rst with the supplies over 2 us, not with vddd, so the
+       rst shifter's input sits mid-rail for up to 240 ns and rsth is valid
+       only when vdd has reached 1.9 V (tt) to 3.4 V (ss, -40 C, 3.6 V).
+       The outputs of a 7 us slice do not change.
+     - low
+     - rst and test_en ramp with vddd in the benches.
+     - power-up slices with rsth valid before vdd reaches 1.2 V
+     - not mended; no figure moves
+
+The clean cases were the phase loads of the timing bench (the gate charge of
+78, 94, 22 and 38 fF plus the 100 fF wire), every supply crossing (12.5 ns of
+non-overlap and 9.7 ns of advance or more over all eight lines), power-up with
+rst low, high or ramping and the clock running or not (no latch sticks), and
+the reference step, which reaches exactly one sampling phase of the selected
+stage and no other.
+
+4. State of the whole-filter runs
 =================================
 
 The whole-filter benches (response, idd, startup, selftest, sfdr, offset)

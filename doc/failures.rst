@@ -87,9 +87,19 @@ stage delayed about 0.8 ns. Stages of L = 4 um with a 0.6 um PMOS rose in
 7 to 8 ns at ss_hot, creeping as the old ramps did, so the PMOS is 1.2 um
 and L is 3 um. With six advance and three non-overlap stages the crossing at
 ss, -40 C, vdd 3.6 V gave only 8.7 ns of non-overlap and 3.9 ns of advance,
-because a long-channel delay follows mobility and that crossing, not ff_hot,
-is the fastest case. Five advance and nine non-overlap stages give 12.1 and
-7.25 ns there.
+because a long-channel delay follows mobility, so the cold cases with a high
+supply are the fastest, not ff_hot. Five advance and nine non-overlap stages
+give 12.5 ns and 10.8 ns there, and 11.3 ns and 9.7 ns at ff, -40 C, 3.6 V,
+the fastest case of all.
+
+The taps were first squared by minimum-length inverters. A long-channel
+stage's output is a nearly linear ramp, so the solver's step grew to about
+0.6 ns along it, and the squaring inverter then flipped by 0.8 to 1 V within
+one step. Whole-filter runs stopped there (8.013 us at ff_hot, 96.512 us at
+tt under mismatch, 5.012 us at tt). Every tap is now a chain stage of the
+same length, twice as wide, so no stage is much faster than the one before
+it. The complements now lag their true phases by 1.4 to 4.0 ns, which the
+advance covers.
 
 The first shifter latch failed at vddd 0.9 V; doubling its pull-downs fixed
 it. The shifter cell of the test mux had narrow, long pull-ups (0.3/1.5 um),

@@ -2,9 +2,9 @@
 .. runtime.rst    simulation cost of the whole-filter benches
 .. ------------------------------------------------------------------------------
 
-=========================
+============================
 tapir-ladder run-time record
-=========================
+============================
 
 1. Cost of one clock period
 ===========================

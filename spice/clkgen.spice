@@ -12,20 +12,21 @@
 * Clock level shift
 * ------------------------------------------------------------------------------
 * The pull-downs see only vddd, so they are wide against short, narrow
-* pull-ups and the latch flips within a nanosecond. It still switches with
-* vddd at 0.9 V (ss, -40 C, vdd 3.6 V).
-xinp     clkb    clk     vddd    vddd  sg13_hv_pmos  w=2u     l=0.4u   ng=1  $ weak at 1.08 V and -40 C
-xinn     clkb    clk     vss     vss   sg13_hv_nmos  w=0.5u   l=0.45u  ng=1  $ minimum length
-xpdb     shiftb  clk     vss     vss   sg13_hv_nmos  w=4u     l=0.45u  ng=1  $ overpowers the pull-up
-xpd      shift   clkb    vss     vss   sg13_hv_nmos  w=4u     l=0.45u  ng=1  $ overpowers the pull-up
+* pull-ups. Every device here is long enough that no node flips much faster
+* than the 2 ns clock edge, because the solver's step grows along that linear
+* edge and a stage that flips within one step diverged there.
+xinp     clkb    clk     vddd    vddd  sg13_hv_pmos  w=4u     l=1u     ng=1  $ weak at 1.08 V and -40 C
+xinn     clkb    clk     vss     vss   sg13_hv_nmos  w=1u     l=1u     ng=1  $ soft edge
+xpdb     shiftb  clk     vss     vss   sg13_hv_nmos  w=8u     l=1u     ng=1  $ overpowers the pull-up
+xpd      shift   clkb    vss     vss   sg13_hv_nmos  w=8u     l=1u     ng=1  $ overpowers the pull-up
 xpub     shiftb  shift   vdd     vdd   sg13_hv_pmos  w=0.3u   l=0.5u   ng=1  $ weak for the ratio
 xpu      shift   shiftb  vdd     vdd   sg13_hv_pmos  w=0.3u   l=0.5u   ng=1  $ weak for the ratio
 
 * buffers keep the tap loads off the latch
-xckp     ck      shiftb  vdd     vdd   sg13_hv_pmos  w=1.2u   l=0.4u   ng=1  $ 0.4 ns into 15 fF
-xckn     ck      shiftb  vss     vss   sg13_hv_nmos  w=0.5u   l=0.45u  ng=1  $ 0.4 ns into 15 fF
-xckbp    ckb     shift   vdd     vdd   sg13_hv_pmos  w=1.2u   l=0.4u   ng=1  $ 0.4 ns into 15 fF
-xckbn    ckb     shift   vss     vss   sg13_hv_nmos  w=0.5u   l=0.45u  ng=1  $ 0.4 ns into 15 fF
+xckp     ck      shiftb  vdd     vdd   sg13_hv_pmos  w=2.4u   l=1u     ng=1  $ soft edge into 15 fF
+xckn     ck      shiftb  vss     vss   sg13_hv_nmos  w=1u     l=1u     ng=1  $ soft edge into 15 fF
+xckbp    ckb     shift   vdd     vdd   sg13_hv_pmos  w=2.4u   l=1u     ng=1  $ soft edge into 15 fF
+xckbn    ckb     shift   vss     vss   sg13_hv_nmos  w=1u     l=1u     ng=1  $ soft edge into 15 fF
 
 * ------------------------------------------------------------------------------
 * Advance delay: ck to ck1

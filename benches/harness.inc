@@ -13,11 +13,11 @@
 * Solver
 * ------------------------------------------------------------------------------
 * Every whole-filter deck runs with this setting and .tran {tmax} {tstop} uic.
-* It holds only because no transition of the circuit regenerates faster than
-* the solver can follow (clkgen, bootsw, the shifters): a step that diverges
-* on a clock edge is never recovered, because the PSP devices restart it from
-* the diverged Newton iterate. tmax is the step limit, and the setting is held
-* to run with it doubled as well.
+* It holds only because no transition in the circuit regenerates faster than
+* the solver can follow. A step that diverges on a clock edge is never
+* recovered, because the PSP devices restart it from the diverged Newton
+* iterate. tmax is the step limit. The setting counts as robust only where
+* the runs also end with it doubled (doc/runtime.rst).
 .param tmax  = 20n
 .option method=gear reltol=2e-3 rshunt=1e12 klu
 

@@ -38,9 +38,9 @@ vcommon   common 0    {vcm}
 set num_threads=1
 run
 
-let vgs = vector(13)
-let vgd = vector(13)
-let vds = vector(13)
+let vgs = vector(14)
+let vgd = vector(14)
+let vds = vector(14)
 
 * sample
 let vgs[0] = vecmax(abs(v(xswitch.gate) - v(out)))
@@ -106,6 +106,11 @@ let vds[11] = vecmax(abs(v(xswitch.middle) - 0))
 let vgs[12] = vecmax(abs(v(on) - v(xswitch.middle)))
 let vgd[12] = vecmax(abs(v(on) - v(xswitch.middle)))
 let vds[12] = vecmax(abs(v(xswitch.middle) - v(xswitch.middle)))
+
+* tie
+let vgs[13] = vecmax(abs(v(on) - v(xswitch.bottom)))
+let vgd[13] = vecmax(abs(v(on) - v(xswitch.lift)))
+let vds[13] = vecmax(abs(v(xswitch.lift) - v(xswitch.bottom)))
 * Worst case and margin
 let vgs_max = vecmax(vgs)
 let vgd_max = vecmax(vgd)

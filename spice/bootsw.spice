@@ -40,11 +40,18 @@ xhold      bottom vss                  cap_cmim      w=12u   l=12u          $ 21
 * The charge lift dumps on the bottom plate would lift the top plate above
 * vdd at the rising edge. xstart is a PMOS gated by onb, so most of it
 * leaves while xground still conducts, and xhold absorbs the rest. xstart
-* stops a threshold above the bottom plate and xfollow completes the tie.
+* stops a threshold above the bottom plate. xtie, gated by on, takes lift the
+* rest of the way while the bottom plate is still low, so xfollow meets no
+* gap when the gate rises: a lift that waits there and then drops a threshold
+* at once stops the whole-filter transients. xtie is weak, as a strong one
+* dumps lift's charge on the bottom plate after xground opens and lifts the
+* top plate further above vdd. xfollow holds the tie at inputs above vdd less
+* a threshold, where xtie is off.
 xpass      gate   lift   top    top   sg13_hv_pmos  w=1u    l=1u            $ gate up in 2 to 5 ns at every corner
 xinput     in     gate   bottom vss   sg13_hv_nmos  w=2u    l=0.45u         $ bottom plate follows in
 xstart     lift   onb    bottom vdd   sg13_hv_pmos  w=2u    l=0.4u          $ lift down before xground opens
 xfollow    lift   gate   bottom vss   sg13_hv_nmos  w=1u    l=0.45u         $ lift on bottom plate while on
+xtie       lift   on     bottom vss   sg13_hv_nmos  w=0.3u  l=1.2u          $ lift on the bottom plate from the edge
 xrelease   lift   on     vdd    vdd   sg13_hv_pmos  w=2u    l=0.4u          $ holds lift at vdd in hold
 xbalance   lift   onb    lift   vdd   sg13_hv_pmos  w=2u    l=0.4u          $ cancels feedthrough from on
 cgate      gate   vss    5f                                                 $ wiring

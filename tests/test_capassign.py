@@ -138,3 +138,13 @@ def test_noise_advantage_of_this_ladder(assignment):
     # both sets share the spread that integ2 sets, so the optimum gains little
     assert 0.15 < assignment["advantage_db"] < 0.4
     assert assignment["noise_single_uvrms"] > assignment["noise_uvrms"]
+
+
+def test_written_floats_keep_ten_digits():
+    # digits past the tenth differ between BLAS kernels; ints and names stay as they are
+    data = {"b": [np.float64(536991.064590645), 0.1 + 0.2], "units": 57, "name": "integ1",
+            "pairs": [(1, [np.float64(-0.7807579560902791)])]}
+    assert ca.rounded(data) == {"b": [536991.0646, 0.3], "units": 57, "name": "integ1",
+                                "pairs": [[1, [-0.7807579561]]]}
+    assert ca.rounded(np.float64(-0.7807579560902824)) == ca.rounded(-0.7807579560902791)
+    assert isinstance(ca.rounded(57), int)

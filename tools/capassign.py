@@ -83,6 +83,22 @@ def read_ladder(path):
     return ladder
 
 
+def rounded(value, digits=10):
+    """value with every float cut to `digits` significant digits.
+
+    The last digits of the solved assignment depend on the BLAS kernel that
+    numpy picks for the CPU, so the written file keeps only digits that every
+    kernel agrees on, and the committed copy compares equal on any machine.
+    """
+    if isinstance(value, dict):
+        return {key: rounded(item, digits) for key, item in value.items()}
+    if isinstance(value, (list, tuple)):
+        return [rounded(item, digits) for item in value]
+    if isinstance(value, (bool, int, str)) or value is None:
+        return value
+    return float(f"{float(value):.{digits}g}")
+
+
 def write_ladder(ladder, path, settings):
     lines = ["# ------------------------------------------------------------------------------",
              "# ladder.toml    capacitor ratios of the tapir-ladder filter",
@@ -435,7 +451,7 @@ def main(argv=None):
     print(report(result))
     if args.json:
         Path(args.json).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.json).write_text(json.dumps(result, indent=1, default=float))
+        Path(args.json).write_text(json.dumps(rounded(result), indent=1))
     if args.spice:
         import capwrite
         capwrite.write_all(result, args.spice)

@@ -33,7 +33,7 @@ response-long:
 	signoff sim $(LONG) response --corner tt --samples 0 --at tstop=142u
 
 offset-long:
-	signoff sim $(LONG) offset --corner tt --samples 0 --at tstop=116u
+	signoff sim $(LONG) offset --corner tt --samples 2 --at tstop=116u
 
 # ------------------------------------------------------------------------------
 # Tests

@@ -8,17 +8,26 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+import capassign  # noqa: E402
+import ladder  # noqa: E402
 import measure  # noqa: E402
 
 
-def figures(path, first, last, method="settle", fclk=1e6):
+def assigned_poles():
+    """Poles of the ladder with the written unit counts."""
+    return ladder.poles(capassign.assigned_ladder(ROOT / "design" / "ladder.toml",
+                                                  ROOT / "design" / "capset.json"))
+
+
+def figures(path, first, last, method="settle", poles=None, fclk=1e6):
     time, (vout,) = measure.read_wrdata(path, 1)
     out = measure.sample(time, vout, [(n + 0.95) / fclk for n in range(first, last)])
 
-    # Short record: final value of the fitted settling
+    # Short record: final value of the settling through the ladder's poles
     if method == "settle":
-        offset = measure.settled_value(out)
+        offset = measure.settled_value(out, assigned_poles() if poles is None else poles)
 
     # Long record: mean of the last ten samples
     elif method == "mean":

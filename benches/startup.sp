@@ -16,10 +16,10 @@ vcmsrc vcmx  0     pwl(0 0 {tsup/4} 0 {tsup/4+tramp} {vdd/2})
 rcm    vcmx  vcm   200
 ibench vdd   ibias pwl(0 0 {tsup/4} 0 {tsup/4+tramp} 10u)
 
-* Breakpoints every 2 ns over the ramp, as in supplies.inc, because every
+* Breakpoints every 8 ns over the ramp, as in supplies.inc, because every
 * latch and inverter on vdd passes its threshold while vdd rises. This
 * source drives nothing.
-vcomb  comb  0     pulse(0 1 {tsup/4} 2n 2n 2n 8n {tramp/8n})
+vcomb  comb  0     pulse(0 1 {tsup/4} 8n 8n 8n 32n {tramp/32n})
 rcomb  comb  0     1meg
 
 rinp vcm vinp 1k

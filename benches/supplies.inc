@@ -21,7 +21,9 @@ ibench vdd   ibias pwl(0 0 {tsup/4} 0 {3*tsup/4} 10u)
 * through 0.4 to 0.8 V, and the amplifiers' outputs then come off the rail
 * before any CMFB refresh. Runs stopped there with "timestep too small", each
 * a few of the solver's steps into such an event. This source drives nothing.
-* Its edges put a breakpoint every 2 ns from the start of the vdd ramp until
-* the clock starts.
-vcomb  comb  0     pulse(0 1 {tsup/4} 2n 2n 2n 8n {3*tsup/32n})
+* Its edges put a breakpoint every 8 ns from the start of the vdd ramp until
+* the clock starts; at each the solver restarts at first order with a short
+* step. Every 2 ns cost a fifth of a 12 us run; 4, 8 and 16 ns all ran
+* through power-up at every corner and sample (doc/failures.rst, section 3.3).
+vcomb  comb  0     pulse(0 1 {tsup/4} 8n 8n 8n 32n {3*tsup/128n})
 rcomb  comb  0     1meg

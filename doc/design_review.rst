@@ -42,8 +42,8 @@ test or run exists and passes now.
        phi1 and is held in phi2, where the ADC and the benches sample it.
      - ``test_phasing_known_answer`` (20.00 kHz against 20.91 kHz); the
        response bench at every corner
-     - test passes; whole-filter response at tt 20.089 kHz (make response),
-       other corners in section 3
+     - test passes; whole-filter response 20.075 to 20.083 kHz at the four
+       corners (CI)
    * - R2
      - The DTFT of raw step samples gives +50 dB at 1 kHz and f3db near
        0.9 kHz on the ideal ladder.
@@ -64,7 +64,8 @@ test or run exists and passes now.
      - rst shorts the integrating capacitors only. The self-test waits 6 us
        after reset before its baseline strobe.
      - selftest prints each integrator's output common mode at injection
-     - bench written; its transient stops (section 3)
+     - met: -2.3 to 7.2 mV at the four corners (CI); the row is judged at
+       tt until the corners follow
    * - R4
      - The corners never pair vddd 1.08 V with vdd 3.6 V, where a shifter
        sized for the locked corners stops clk or sticks rst.
@@ -81,7 +82,8 @@ test or run exists and passes now.
      - The boot voltage is limited and the gate discharge is cascoded, so
        every Vgs, Vgd and Vds stays within vdd.
      - stress bench, margin to vdd of every bootsw device
-     - missed by 5 mV from edge feedthrough (pending)
+     - missed: 10.0 mV over vdd at tt, 11.1 mV at ff_hot, from edge
+       feedthrough (pending)
    * - R6
      - In the hold phase the feedback factor rises to 0.95 and the load falls
        to a third, so an OTA with 60 degrees in transfer has 25 in hold.
@@ -97,7 +99,9 @@ test or run exists and passes now.
      - Windows cut to what the slowest pole needs; faults aim at short
        benches; a CI table of runs, periods and seconds per period is kept.
      - the run-time record
-     - unmet: 10 to 25 s a period against 1.2 to 1.5 planned (pending)
+     - every whole-filter run ends; CI takes 283 core-minutes of
+       whole-filter runs and 38 minutes on 8 cores; the 12 us slice costs
+       5.04 s a period against 5 (pending, runtime_budget)
    * - R8
      - A 64 dBc spur is 0.25 mV a side, below the error that default ngspice
        tolerances allow on the integrator nodes.
@@ -105,7 +109,9 @@ test or run exists and passes now.
      - The sfdr deck sets its own tolerances from a numerical-floor run and a
        half-tolerance run.
      - floor and half-tolerance runs at tt
-     - not built yet (pending)
+     - run: 80.6 dBc at -30 dBFS (spurs 110.6 dB below full scale), 82.11
+       against 81.98 dBc at half the tolerance; the shared setting stands
+       (run-time record, section 3)
    * - R9
      - With each stage's smallest capacitor as its unit, integ1's input ratio
        rounds from 0.179 to 0.125 and the passband loses several dB.
@@ -143,7 +149,7 @@ test or run exists and passes now.
      - The self-test strobes the test port one period before the step and
        compares the difference with the prediction.
      - selftest bench; a project row with mismatch samples
-     - bench written; its transient stops (section 3)
+     - met under the three samples: -0.47 to 0.74% (CI)
    * - S3
      - If the kit's deck omits or misjudges LU.b or a wide-metal spacing rule,
        a drawn integ1 with such a fault reports zero DRC errors.
@@ -243,12 +249,8 @@ stage and no other.
 4. State of the whole-filter runs
 =================================
 
-The whole-filter benches (response, idd, startup, selftest, sfdr, offset)
-are written, and the filter works on transistors at the typical corner: the
-first integrator's first step matches the ladder equations within 0.1 mV,
-and with ideal clock phases (an experiment) the whole response matches the
-equations of the rounded set. With the present solver settings the typical
-corner's response ran to the end outside CI (make response: -0.048 dB,
-20.089 kHz, 53.78 dB) and the supply current was measured in CI (317.7 uA).
-In CI the longer runs are stopped at their bench minutes, and every row that
-leaves unmeasured is in signoff/pending.
+The whole-filter benches (response, sfdr, offset, idd, startup, selftest)
+run in CI at every corner and under every locked sample with the one setting
+of benches/harness.inc, and every run ends. Every binding row that they
+judge is met there (README, results); the figures and the cost of each run
+are in the run-time record.

@@ -62,8 +62,38 @@ edge), so xdischarge and xcancel are now 0.3/1.2 um and the gate falls in
 about 2.3 ns at ff_hot. A weaker pair (0.5/3 um) held the gate loosely in
 hold and let it dip 60 mV below ground. Weakening the cascode instead put
 4.3 V across it, so it stays strong. At ss and high input the slower xpass
-starts the turn-on 11.5 ns (ss_hot) and 29 ns (ss_cold) after the edge,
-against 3 to 4 ns before, which the 480 ns phase absorbs.
+started the turn-on 11.5 ns (ss_hot) and 29 ns (ss_cold) after the edge.
+
+That slow start was itself a stop. lift was held at the input, so xpass
+began with only the top plate's lead over the input (about 0.9 V at ss and
+high input), and the gate rose slowly and then faster and faster as the
+bottom plate lifted the top. The whole filter stopped there at ss_cold
+(3.034 us, the gate rising 0.10 to 0.66 V over 2 ns while the solver's step
+grew to 0.9 ns). lift now goes to the bottom plate through a PMOS gated by
+onb, so xpass starts with about the whole boot voltage and the gate charges
+like an RC. The gate rises in 2 to 5 ns and starts 2.3 to 3.6 ns after the
+edge at every corner, against 31 ns and 29 ns before at ss_cold. A PMOS and
+an NMOS gated by on together took lift's charge to the bottom plate after
+xground had opened and lifted the top plate to 3.41 V (margin -166 mV); the
+PMOS alone, a wider xground (8 um) and a 216 fF cap_cmim on the bottom plate
+soak that charge up. Keeping the NMOS from lift to the input brought the slow
+start back (11 to 12 ns). A larger xpass coupled the gate 25 to 30 mV below
+ground, and 1/2 um rose in 6.5 to 7.8 ns at ss, so xpass is 1/1 um.
+
+lift still waited about one PMOS threshold above the bottom plate until
+xfollow turned on, and then dropped within half a nanosecond. Runs stopped
+there: response at ss_cold (6.040 us) and under tt sample 2 (4.037 us), sfdr
+at ss_hot (30.066 us). A weak xfollow (0.3/2 um) let one such run through
+but took a device 118 mV over vdd at tt, and 0.6/1 um still stopped. The fix
+is xtie, a weak NMOS gated by on from lift to the bottom plate, which takes
+lift the rest of the way while the bottom plate is still low, so xfollow
+finds no gap. At 0.3/1.2 um the three runs above end, and the largest
+terminal voltage is 10.0 mV over vdd at tt (9.6 mV without xtie). At 1/0.45
+um xtie dumps lift's charge on the bottom plate after xground has opened,
+39 mV over vdd at tt. At 0.5/1 um sfdr stopped at ss_hot (14.065 us) on a
+phi1 edge, just as integ1's sonb began to fall. A slower bottom plate
+(xinput 1/1 um) with xtie at 0.3/1.2 um took a device 132 mV over vdd at
+ss_hot, so xinput stays at 2/0.45 um.
 
 2.3 Clock generator and test mux
 --------------------------------
@@ -157,13 +187,32 @@ the nodes that moved most in the last accepted step.
   xpass and discharge of 2.2. bootsw alone with gear reltol 1e-3 now runs
   200 us at every corner with 20 and 40 ns limits, where four of those eight
   runs stopped before.
+- Phase edges with reltol 2e-3 alone. In the first CI with the decks'
+  setting, five of 33 whole-filter runs stopped about 40 ns after a clock
+  edge: response at ss_cold (34.039 us), sfdr at ss_cold (8.039 us) and under
+  tt samples 1 to 3 (118.037, 39.504 and 47.037 us), startup at ss_cold
+  (22.039 us). The two traced were a phi1 rising edge taken in steps of
+  about 1 ns (phi1 up 0.72 V and integ1's sonb down 0.23 V in the last
+  accepted step, so the input switches were turning on) and, at 39.504 us,
+  the clock input's level-shift latch in clkgen flipping on the falling clk
+  edge (its output down 0.98 V in a 0.59 ns step). trtol=3 in place of the
+  default 7 keeps the steps across those edges short; with it, and with
+  reltol 1e-3 as well, the three runs traced ran past their stops.
 - Power-up. With the bench's 1 us vdd ramp, every shifter, latch and
   inverter on vdd flipped while vdd passed 0.4 to 0.8 V (stops at 0.689 us
   at tt with a 40 ns limit, 0.782 us at ss_cold and 1.065 us at ff_hot with
   20 ns), and after the ramp the amplifiers' outputs came off the rail before
-  any CMFB refresh (1.567 us at tt, 40 ns). supplies.inc now puts a
-  breakpoint every 2 ns from the start of the vdd ramp until the clock starts.
-  This costs about 40 s a run.
+  any CMFB refresh (1.567 us at tt, 40 ns). supplies.inc puts a breakpoint
+  every few ns from the start of the vdd ramp until the clock starts; at each
+  the solver restarts at first order with a short step. Every 2 ns, as first
+  set, cost 4,944 more iterations over the first 4 us at tt than every 8 ns
+  (10,963 against 6,019), a fifth of a 12 us run. With the present setting
+  and no comb the response deck stopped at 0.694 us at tt. Every 4, 8 and
+  16 ns ran 3 us of the response deck through power-up at the four corners
+  and the five tt samples, each with 20 and 40 ns limits (18 runs each);
+  supplies.inc now uses 8 ns. The startup deck's own comb over its 10 us
+  ramp went from 2 to 8 ns as well; 14 us of that deck ran at the four
+  corners with 20 and 40 ns limits.
 
 The settings tried on a 12 us slice of the response deck (the typical-corner
 figures are iterations a period over 4 to 12 us) are listed below. All but
@@ -194,16 +243,22 @@ the last use gear, KLU and rshunt=1e12.
    * - reltol 2e-3, 20 ns
      - ran 12 us at tt, 1,431 iterations a period; stop at 0.809 us at
        ss_cold and 0.696 us with 40 ns at tt (power-up)
-   * - reltol 2e-3, 20 ns, with the power-up comb and the new bootsw (the
-       decks now)
+   * - reltol 2e-3, 20 ns, with the power-up comb and the new bootsw
      - ran 12 us at all four corners with 20 and 40 ns, 1,321 iterations a
-       period at tt
+       period at tt; in CI, with xtie, 5 of 33 whole-filter runs stopped
+       on phase edges (above)
+   * - reltol 1e-3, 20 ns, present circuit
+     - the three traced stops of the reltol 2e-3 CI ran past, at about 35%
+       more time a period
+   * - reltol 2e-3, trtol 3, 20 ns, present circuit (the decks now)
+     - the same three ran past at about 20% more; in CI all 33 whole-filter
+       runs ended; 1,780 iterations a period at tt over 4 to 12 us
    * - ideal phases (an experiment), reltol 1e-3, trtol 3, 20 ns
      - ran 12 us at tt, 1,342 iterations a period
 
 Whether the setting holds over every whole-filter deck, corner and sample is
-shown by the signoff run itself, and the runs that end and those that do not
-are listed in the run-time record.
+shown by the signoff run itself; the run-time record lists the runs of the
+last CI and the runs with the step limit doubled.
 
 3.4 Run time set by the clock generator
 ---------------------------------------
@@ -228,11 +283,31 @@ before the step still left the offset's own settling and the step nearly
 alike, so that 0.2 uV of noise moved the gain by 0.08 dB. Twelve periods
 bring that to 0.004 dB.
 
+The offset was first read as the final value of the same output-error fit
+with its four poles free. Under tt sample 3 the fit returned an unstable pole
+and no value, and on the other samples moving the order from 4 to 3 or 5
+moved the figure by up to 6 mV, because over 50 samples the slow pole pair
+and the final value are nearly alike. The offset record settles through the
+filter's own poles, so they are now taken from the rounded ladder and the
+final value comes from a linear least-squares fit: the five samples read
+within 0.06 mV of the free fits that converged, with residuals of 0.4 to
+1.7 uV.
+
 Fitting the start-up modes out of a short SFDR record was tried and dropped.
 With every harmonic and the four modes fitted from 140 samples, 1 uV of noise
 on the ideal ladder's samples read harmonic 2 at -54 dBc against -75 dBc,
 because the slowest modes and the low harmonics are nearly alike over that
 record. The sfdr deck keeps one settled tone period after 140 periods.
+
+3.6 Generated set that differed between machines
+-------------------------------------------------
+
+CI regenerates the capacitor set and compares it with the committed copy.
+On a new machine the comparison failed in the last two or three digits of
+the solved assignment, because numpy's BLAS picks its kernel by CPU and the
+kernels round differently (the same machine with OPENBLAS_CORETYPE=Haswell
+wrote the committed digits). capassign now writes every float to ten
+significant digits; the integer unit counts and the netlists never differed.
 
 4. Still open
 =============
@@ -242,15 +317,18 @@ where a row covers it.
 
 - bootsw: clock feedthrough in the first few hundred picoseconds of each
   edge, before the on-driven dummies switch, takes the largest terminal
-  voltage 8.1 mV over vdd at tt and 6.3 mV at ff_hot (the bootsw_stress
+  voltage 10.0 mV over vdd at tt and 11.1 mV at ff_hot (the bootsw_stress
   row). Attempts, each at tt: a slower turn-on alone, -5.6 mV; slower
   discharge pairs of 0.5/3, 0.5/2 and 0.3/1.2 um, -61, -21 and -8 mV; an
   on-gated dummy on the bottom plate, -3.7 mV, rejected because that dummy
-  itself sees 3.46 V; smaller xrelease and xbalance, -5.3 mV. Driven from a
-  copy of integ1's own gating pair instead of the bench's 1 kOhm sources, the
-  excess is 27.9 mV, because onb leads on by one inverter and xdischarge's
-  kick lands before xcancel answers it. The stress bench still uses the
-  sources.
+  itself sees 3.46 V; smaller xrelease and xbalance, -5.3 mV; lift on the
+  bottom plate, -9.6 mV, and with xtie added (the present circuit),
+  -10.0 mV, with lift now also overshooting vdd by about 6 mV at the falling
+  edge. Driven from a copy of
+  integ1's own gating pair instead of the bench's 1 kOhm sources, the excess
+  was 27.9 mV with the earlier circuit, because onb leads on by one inverter
+  and xdischarge's kick lands before xcancel answers it. The stress bench
+  still uses the sources.
 - OTA: with the heaviest transfer load (beta 0.5, 3 pF, 2.5 pF integrating
   capacitor) the unity-gain frequency is 5.7 to 8.6 MHz, against 8 MHz. The
   integrators' own loads are lighter (stability bench: 10 to 44 MHz in

@@ -9,84 +9,373 @@ tapir-ladder run-time record
 1. Cost of one clock period
 ===========================
 
-The whole filter holds about 600 sg13_hv transistors and 920 cap_cmim units.
+The whole filter holds 551 sg13_hv transistors and about 900 cap_cmim units.
 ngspice evaluates every transistor at every Newton iteration, whether it
-switches or not, and device evaluation takes over 80% of the run time. The
-cost of a clock period is therefore set by the number of time points a
-period and the iterations at each point. The table below gives the measured
-cost on one core of this machine (8 cores), each from ngspice's own
-statistics (``rusage all``) over a slice after the supply ramp.
+switches or not, so the cost of a clock period is its Newton iterations.
+Almost all of them fall in the 40 ns after each clock edge, where the clock
+generator's delay line and the phase edges switch; the rest of a period runs
+at the 20 ns step limit.
+
+The table below gives iterations a period over 4 to 12 us of the response
+deck at tt, from ngspice's own statistics. The first five rows were measured
+in an earlier session on a machine with every core busy (3.7 to 5 ms an
+iteration), the last on a faster machine with it otherwise idle (2.3 ms an
+iteration), called the earlier machine below; iterations compare across
+rows and seconds do not.
 
 .. list-table::
    :header-rows: 1
 
-   * - Run
-     - Time points a period
+   * - Circuit and setting
+     - Iterations a period
      - Seconds a period
-   * - clkgen alone, 0.4 pF on each output
-     - 650
-     - 1.3
-   * - whole filter, trapezoidal, 5 ns step limit, SPARSE
-     - 650 (30% more rejected)
-     - 9 to 13
-   * - whole filter, trapezoidal, 20 ns step limit, KLU
-     - 500 (40% more rejected)
-     - 10
-   * - whole filter with clkgen replaced by ideal phases (experiment only)
-     - 350
+   * - first release: gear, trtol 1, reltol 1e-4, 5 ns
+     - 4,900
+     - 19.6
+   * - new clkgen, gear, trtol 3, reltol 1e-3, 20 ns
+     - 2,553
+     - 10.8
+   * - new clkgen, gear, reltol 1e-3, 20 ns
+     - 2,137
+     - 10.0
+   * - new clkgen, gear, reltol 2e-3, 20 ns
+     - 1,321 to 1,431
+     - 5.3 to 6.4
+   * - ideal phases (an experiment), gear, trtol 3, reltol 1e-3, 20 ns
+     - 1,342
      - 6.5
-   * - whole filter, gear with trtol=1, 5 ns step limit, KLU (the decks now)
-     - not counted
-     - 18 (the 142-period response at tt took 43 min of one core)
+   * - present circuit, gear, trtol 3, reltol 2e-3, 20 ns (the decks now)
+     - 1,780
+     - 4.06
 
-The plan assumed 1.2 to 1.5 s a period. The first clock generator's slow
-delay lines cost a factor of 2.7; the present one costs 512 time points a
-period alone, against 700 before. The settings that keep the whole filter
-running longest (section 3 of the failure record) are the most expensive.
+The clock generator alone, with its phase loads, needs about 1,000
+iterations a period, so it sets more than half the cost of the whole filter.
 
-2. Windows
+The specification's budget is 5 s of one core a period at tt, measured on
+the response deck cut to 12 us (``signoff sim signoff/tapir_ladder.toml
+response --corner tt --samples 0 --at tstop=12u``, the machine otherwise
+idle). The table below gives that run with the two power-up combs of
+supplies.inc (doc/failures.rst, section 3.3). The first row was measured on
+the machine of the earlier rows above; the other two were measured on this
+record's machine, one after the other, which is markedly slower for the same
+iterations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Power-up comb and machine
+     - Iterations
+     - Seconds
+     - Seconds a period
+   * - every 2 ns, earlier machine
+     - 25,205
+     - 60.5
+     - 5.04
+   * - every 2 ns, this machine
+     - 25,205
+     - 97.8
+     - 8.15
+   * - every 8 ns (the decks now), this machine
+     - 20,270
+     - 85.6
+     - 7.13
+
+On the earlier machine the first 4 us, with the supply ramp, its comb and
+the reset, took 28.0 s, and 4 to 12 us took 32.5 s, 4.06 s a period. The
+8 ns comb takes 4,935 iterations out of the run, a fifth; at the earlier
+machine's 2.40 ms an iteration that would be 48.7 s, 4.06 s a period, but
+this is an estimate, not a measurement. Measured on one machine, the budget
+is missed: by 1% on the earlier machine with the old comb, and by 43% on
+this one with the new comb. runtime_budget stays pending with these figures.
+trtol 3 costs about 40% over reltol 2e-3 alone (3.3 to 4.7 s a period in the
+CI before it, 5.0 to 6.9 s in the CI after it, both with every core busy),
+and it is what made every run end (doc/failures.rst, section 3.3).
+
+2. Records
 ==========
 
-The slowest pole's time constant is 21 periods. The windows below are what
-each bench needs.
+The slowest pole's time constant is 21 periods. The records below are what
+each bench needs. Each record that is shorter than that pole needs is read by
+a method shown against a long record at tt (section 3).
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Periods a run
-     - Reason
+     - Record
    * - response
-     - 142
-     - 6 in reset, 15 of baseline, 120 after the step (within 0.01 dB, 0.1%
-       and 0.2 dB of a 250-period record on the ideal ladder)
+     - 61
+     - reset until 5 us, 12 periods before the step, 41 after it; the
+       difference equation is identified by an output-error fit
    * - sfdr
-     - 247
-     - 6 in reset, 140 to settle (start-up transient under -80 dBc on the
-       ideal ladder), 100 recorded
+     - 246
+     - the tone from reset release, one settled tone period (100 samples)
+       from period 145, read by a plain DFT
    * - offset
-     - 115
-     - 100 to settle after reset (under 1% of the final offset left)
+     - 58
+     - reset until 5 us, 50 periods sampled in phi2; the final value of a
+       least-squares fit through the poles of the rounded ladder
    * - selftest
      - 48
      - four 12-period blocks
    * - startup
      - 60
-     - 10 us supply ramp and 50 us limit
+     - 10 us supply ramp and the 50 us limit
    * - idd
      - 20
      - 10 periods averaged after 10 of reset and settling
 
-3. CI total
+3. Records shown against long ones
+==================================
+
+Each short record was run again at tt with the present circuit and setting,
+long enough for the long method, through sweeps/tapir_ladder_long.toml
+(``make response-long`` and ``make offset-long``), and both figures are
+printed from the same run. The table below compares them; all figures are
+from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Short record, CI method
+     - Long record, long method
+   * - gain at 1 kHz
+     - -0.0478 dB (41 periods, identified)
+     - -0.0486 dB (128 periods, differenced step)
+   * - f3db
+     - 20.0825 kHz
+     - 20.0920 kHz
+   * - attenuation at 100 kHz
+     - 53.98 dB
+     - 54.19 dB
+   * - offset, tt sample 1
+     - -4.352 mV (50 periods, fit through the ladder's poles)
+     - -4.381 mV (mean of periods 105 to 114)
+   * - offset, tt sample 2
+     - -0.118 mV
+     - -0.109 mV
+
+The short figures agree with the long ones within 0.001 dB, 0.05% and
+0.21 dB for the response, and within 0.03 mV for the offset. The largest
+difference, 0.21 dB at 100 kHz, where the output is 54 dB down, is small
+against the 9 dB by which that figure clears its limit.
+
+Fitting the start-up modes out of a short SFDR record failed on the ideal
+ladder with 1 uV of noise (doc/failures.rst, section 3.5), so the sfdr deck
+keeps its long record.
+
+The sfdr deck's tolerances were checked by the two runs of the design
+review's R8, both at tt on the schematic with the present circuit, and
+compared with the CI run at the same corner in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Setting
+     - SFDR
+   * - CI, tone at 1.6 Vppd
+     - reltol 2e-3, trtol 3 (the decks)
+     - 81.98 dBc
+   * - numerical floor, tone at -30 dBFS (``--at vpk=0.012649``)
+     - reltol 2e-3, trtol 3
+     - 80.61 dBc
+   * - half tolerance, tone at 1.6 Vppd
+     - reltol 1e-3, trtol 3 (a copy of the harness)
+     - 82.11 dBc
+
+At -30 dBFS the largest spur is 110.6 dB below the full-scale tone, so the
+solver's own error floor lies 46 dB under the 64 dBc that the limit allows
+at full scale. Halving the tolerance moves the figure by 0.13 dB. The deck
+therefore keeps the setting that every whole-filter deck shares.
+
+4. CI table
 ===========
 
-At 20 to 25 s a period the benches above need about 13 core-hours at their
-corners and samples (response 9 runs, sfdr 7, offset 5, selftest 7,
-startup 4, idd 1), against the 200 core-minutes that a 2-core machine can
-give in 120 minutes. CI therefore bounds each whole-filter run by its
-bench's minutes (response 20, idd, startup and selftest 10), and a run that
-reaches them counts as failed and stands in signoff/pending. sfdr, offset and
-the typical corner's full response run outside CI (make sfdr, make offset,
-make response), and their figures are recorded in the README. The budget row
-stands in signoff/pending as unmet. The last CI run on this 8-core machine took
-41 minutes in the spec check and about 45 minutes in all.
+The last CI ran every whole-filter deck at its corners and locked samples
+with the setting of benches/harness.inc, on 8 cores, and every run ended.
+The table below lists each run, the clock periods it simulated and its
+seconds of one core (ngspice's elapsed time; for selftest and startup, whose
+decks print no statistics, the time between the deck's and the log's last
+writes). Every core was busy, so a period costs more here than in section 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Run
+     - Periods
+     - Seconds
+     - Seconds a period
+   * - response
+     - ff_hot
+     - 61
+     - 419
+     - 6.87
+   * - response
+     - ss_cold
+     - 61
+     - 318
+     - 5.21
+   * - response
+     - ss_hot
+     - 61
+     - 301
+     - 4.93
+   * - response
+     - tt
+     - 61
+     - 342
+     - 5.60
+   * - response
+     - tt_sample_1
+     - 61
+     - 311
+     - 5.10
+   * - response
+     - tt_sample_2
+     - 61
+     - 306
+     - 5.01
+   * - response
+     - tt_sample_3
+     - 61
+     - 337
+     - 5.52
+   * - response
+     - tt_sample_4
+     - 61
+     - 338
+     - 5.55
+   * - response
+     - tt_sample_5
+     - 61
+     - 372
+     - 6.10
+   * - sfdr
+     - ff_hot
+     - 246
+     - 1,569
+     - 6.38
+   * - sfdr
+     - ss_cold
+     - 246
+     - 1,301
+     - 5.29
+   * - sfdr
+     - ss_hot
+     - 246
+     - 1,246
+     - 5.06
+   * - sfdr
+     - tt
+     - 246
+     - 1,392
+     - 5.66
+   * - sfdr
+     - tt_sample_1
+     - 246
+     - 1,275
+     - 5.18
+   * - sfdr
+     - tt_sample_2
+     - 246
+     - 1,288
+     - 5.23
+   * - sfdr
+     - tt_sample_3
+     - 246
+     - 1,274
+     - 5.18
+   * - offset
+     - tt_sample_1
+     - 58
+     - 278
+     - 4.80
+   * - offset
+     - tt_sample_2
+     - 58
+     - 296
+     - 5.11
+   * - offset
+     - tt_sample_3
+     - 58
+     - 271
+     - 4.68
+   * - offset
+     - tt_sample_4
+     - 58
+     - 252
+     - 4.34
+   * - offset
+     - tt_sample_5
+     - 58
+     - 257
+     - 4.43
+   * - selftest
+     - ff_hot
+     - 48
+     - 297
+     - 6.19
+   * - selftest
+     - ss_cold
+     - 48
+     - 176
+     - 3.66
+   * - selftest
+     - ss_hot
+     - 48
+     - 223
+     - 4.64
+   * - selftest
+     - tt
+     - 48
+     - 244
+     - 5.09
+   * - selftest
+     - tt_sample_1
+     - 48
+     - 183
+     - 3.82
+   * - selftest
+     - tt_sample_2
+     - 48
+     - 188
+     - 3.91
+   * - selftest
+     - tt_sample_3
+     - 48
+     - 184
+     - 3.84
+   * - startup
+     - ff_hot
+     - 60
+     - 427
+     - 7.12
+   * - startup
+     - ss_cold
+     - 60
+     - 371
+     - 6.18
+   * - startup
+     - ss_hot
+     - 60
+     - 378
+     - 6.31
+   * - startup
+     - tt
+     - 60
+     - 392
+     - 6.53
+   * - idd
+     - tt
+     - 20
+     - 153
+     - 7.65
+
+The whole-filter runs took 16,958 s, 283 core-minutes, against the 200
+aimed at; sfdr alone is 155 of them. The whole CI took 38.4 minutes on 8
+cores, within the 90 allowed. runtime_budget stays in signoff/pending with
+these figures.

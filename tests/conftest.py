@@ -21,3 +21,8 @@ def root():
 @pytest.fixture(scope="session")
 def written_ladder():
     return capassign.read_ladder(ROOT / "design" / "ladder.toml")
+
+
+@pytest.fixture(scope="session")
+def assigned_ladder():
+    return capassign.assigned_ladder(ROOT / "design" / "ladder.toml", ROOT / "design" / "capset.json")

@@ -146,22 +146,23 @@ def offset_record(path, ladder, offset, periods=58):
 
 
 @pytest.mark.parametrize("offset", [3.1e-3, -1.4e-3, 6.2e-3])
-def test_offset_known_answer_and_sign(tmp_path, written_ladder, offset):
-    offset_record(tmp_path / "offset.txt", written_ladder, offset)
+def test_offset_known_answer_and_sign(tmp_path, assigned_ladder, offset):
+    offset_record(tmp_path / "offset.txt", assigned_ladder, offset)
     result = offset_post.figures(tmp_path / "offset.txt", 7, 57)
-    assert result["offset_mv"] == pytest.approx(offset * 1e3, rel=0.01)
+    dc = lz.step_response(assigned_ladder, 3000)[-1]    # 0.996, the rounded set's DC gain
+    assert result["offset_mv"] == pytest.approx(offset * dc * 1e3, rel=1e-4)
 
 
-def test_offset_short_record_is_not_the_settled_mean(tmp_path, written_ladder):
-    offset_record(tmp_path / "offset.txt", written_ladder, 3.1e-3)
+def test_offset_short_record_is_not_the_settled_mean(tmp_path, assigned_ladder):
+    offset_record(tmp_path / "offset.txt", assigned_ladder, 3.1e-3)
     mean = offset_post.figures(tmp_path / "offset.txt", 7, 57, "mean")["offset_mv"]
     assert abs(mean - 3.1) > 0.1
 
 
-def test_offset_missing_garbled_and_short(tmp_path, written_ladder, monkeypatch):
+def test_offset_missing_garbled_and_short(tmp_path, assigned_ladder, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert offset_post.main([]) == 1
-    offset_record(tmp_path / "offset.txt", written_ladder, 3.1e-3)
+    offset_record(tmp_path / "offset.txt", assigned_ladder, 3.1e-3)
     assert offset_post.main([]) == 0
     with pytest.raises(ms.MeasureError, match="too few"):
         offset_post.figures(tmp_path / "offset.txt", 7, 15)
@@ -171,12 +172,48 @@ def test_offset_missing_garbled_and_short(tmp_path, written_ladder, monkeypatch)
     assert offset_post.main([]) == 1
 
 
-def test_offset_stands_simulator_noise(written_ladder):
-    settling = 3.1e-3 * lz.step_response(written_ladder, 52)[2:]
+def test_offset_stands_simulator_noise(assigned_ladder):
+    settling = 3.1e-3 * lz.step_response(assigned_ladder, 52)[2:]
     noisy = settling + 2e-7 * np.random.default_rng(3).standard_normal(len(settling))
-    assert ms.settled_value(noisy) == pytest.approx(3.1e-3, abs=3e-5)
+    dc = lz.step_response(assigned_ladder, 3000)[-1]
+    assert ms.settled_value(noisy, lz.poles(assigned_ladder)) == pytest.approx(3.1e-3 * dc, abs=3e-6)
 
 
-def test_offset_constant_record_is_refused():
+def test_offset_from_any_initial_state(assigned_ladder):
+    # a record that starts mid-settling, with an undershoot and a sign change
+    poles = lz.poles(assigned_ladder)
+    n = np.arange(50)
+    record = 1.5e-3 + 2 * (-2e-3 * poles[0] ** n + 0.7e-3 * poles[2] ** n).real
+    assert ms.settled_value(record, poles) == pytest.approx(1.5e-3, abs=1e-9)
+
+
+def test_offset_refuses_other_poles(assigned_ladder):
+    # a filter with twice the corner settles through other poles
+    poles = lz.poles(assigned_ladder)
+    wide = poles ** 2
+    n = np.arange(50)
+    record = 1e-3 - 4e-3 * (wide[0] ** n).real
+    with pytest.raises(ms.MeasureError, match="residual"):
+        ms.settled_value(record, poles)
+    with pytest.raises(ms.MeasureError, match="unit circle"):
+        ms.settled_value(record, np.r_[poles, 1.0])
+    with pytest.raises(ms.MeasureError, match="no poles"):
+        ms.settled_value(record, [])
+
+
+def test_assigned_poles_known_answer(assigned_ladder):
+    # fourth-order Butterworth at 20.09 kHz and 1 MHz: z = exp(sT) of the
+    # analog poles within 15%, omega T sin(pi/8) and sin(3 pi/8) deep and
+    # omega T cos() round, which a factor of 2 in the corner misses
+    omega_t = 2 * np.pi * 20.09e3 / 1e6
+    poles = lz.poles(assigned_ladder)
+    assert len(poles) == 4
+    upper = sorted(poles[poles.imag > 0], key=lambda p: -abs(p))
+    for pole, angle in zip(upper, (np.pi / 8, 3 * np.pi / 8)):
+        assert -np.log(abs(pole)) == pytest.approx(omega_t * np.sin(angle), rel=0.15)
+        assert np.angle(pole) == pytest.approx(omega_t * np.cos(angle), rel=0.15)
+
+
+def test_offset_constant_record_is_refused(assigned_ladder):
     with pytest.raises(ms.MeasureError, match="constant"):
-        ms.settled_value(np.full(40, 0.002))
+        ms.settled_value(np.full(40, 0.002), lz.poles(assigned_ladder))

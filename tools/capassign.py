@@ -285,6 +285,15 @@ def rounded_ladder(ladder, counts):
     return lz.Ladder(ladder.names, ladder.phases, branches, ladder.fclk_hz, ladder.output)
 
 
+def assigned_ladder(ladder_path, capset_path):
+    """The ladder with the unit counts written in the capacitor set."""
+    ladder = read_ladder(ladder_path)
+    stages = json.loads(Path(capset_path).read_text())["stages"]
+    counts = {name: {"integ": stages[name]["integ_units"], "branch": stages[name]["branch_units"]}
+              for name in ladder.names}
+    return rounded_ladder(ladder, counts)
+
+
 def passband_grid(ladder):
     return np.linspace(100.0, ladder.extra.get("f3db_hz", 20e3), 24)
 

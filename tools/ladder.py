@@ -135,6 +135,15 @@ def f3db_hz(ladder, low=1.0, high=None):
     return 0.5 * (low + high)
 
 
+def poles(ladder):
+    """Poles of the sampled filter: the period map's eigenvalues other than
+    the branch samples' zeros, largest magnitude first."""
+    a, _ = _period_map(ladder)
+    values = np.linalg.eigvals(a)
+    values = values[np.abs(values) > 1e-9]
+    return values[np.argsort(-np.abs(values))]
+
+
 def step_response(ladder, samples, inject=None, amplitude=1.0):
     """Output samples (one per period, taken in phi2) for a step at n = 0."""
     a, b = _period_map(ladder, inject)

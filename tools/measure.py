@@ -220,20 +220,39 @@ def identify(output, inputs, order=4, fit_tolerance=1e-3, iterations=40):
     return linear[:order + 1], a
 
 
-def settled_value(output, order=4, fit_tolerance=1e-2, iterations=40):
-    """Final value of an unforced record after reset release.
+def settled_value(output, poles, fit_tolerance=1e-2):
+    """Final value of an unforced record that settles through known poles.
 
-    The same model with no input: the final value is c / a(1).
+    The record is y[n] = y_final + sum of the poles' modes from a free initial
+    state, a linear least-squares fit once the poles are given.  Fitting the
+    poles as well was ill-conditioned on 50 samples: the slow pair and the
+    final value are nearly alike there, and one mismatch sample read an
+    unstable pole.  The largest residual must stay under fit_tolerance of the
+    record's range.
     """
     y = np.asarray(output, dtype=float)
-    if y.ndim != 1 or len(y) < 4 * (order + 2):
-        raise MeasureError(f"{len(y)} samples are too few to settle order {order}")
+    p = np.asarray(poles, dtype=complex)
+    if p.ndim != 1 or len(p) == 0:
+        raise MeasureError("no poles given")
+    if np.max(np.abs(p)) >= 1:
+        raise MeasureError("a pole on or outside the unit circle does not settle")
+    if y.ndim != 1 or len(y) < 4 * (len(p) + 1):
+        raise MeasureError(f"{len(y)} samples are too few to settle {len(p)} poles")
+    if not np.all(np.isfinite(y)):
+        raise MeasureError("the record holds a value that is not finite")
     if np.ptp(y) <= 0:
         raise MeasureError("the record is constant")
-    a, linear = _fit(y, np.zeros(len(y)), order, fit_tolerance, iterations)
-    if abs(np.sum(a)) < 1e-12:
-        raise MeasureError("the record does not settle")
-    return linear[order + 1] / np.sum(a)
+    n = np.arange(len(y))
+    columns = [np.ones(len(y))]
+    for pole in p[p.imag >= 0]:
+        mode = pole ** n
+        columns += [mode.real, mode.imag] if pole.imag > 0 else [mode.real]
+    basis = np.column_stack(columns)
+    theta, *_ = np.linalg.lstsq(basis, y, rcond=None)
+    worst = np.max(np.abs(y - basis @ theta))
+    if worst > fit_tolerance * np.ptp(y):
+        raise MeasureError(f"fit residual {worst:.3g} V is over {fit_tolerance:g} of the record's range")
+    return float(theta[0])
 
 
 def impulse(b, a, length):

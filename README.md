@@ -22,31 +22,43 @@ integrator's own unit capacitor.
 
 ## Results
 
-The table below gives every figure measured so far. Source says whether it comes from the
-schematic on transistors, from the ladder equations (tools/capassign.py) or from a model; no
-layout is drawn yet. Run names the command that made it. Rows still open are in signoff/pending.
+The table below gives every figure measured so far, from the last CI run (`signoff run
+signoff/tapir_ladder.toml`, through `make test`). Every figure comes from the schematic on
+transistors (spice/), the whole filter unless the row names a block; no layout is drawn and no
+model is built yet. The corners are those of the specification (tt 3.3 V 27 C, ss_hot 2.7 V
+125 C, ss_cold 2.7 V -40 C, ff_hot 3.6 V 125 C); mismatch is the locked samples at tt. Rows
+still open are in signoff/pending.
 
-| figure | limit | corner | value | source | run |
-|---|---|---|---|---|---|
-| passband gain at 1 kHz, whole filter | -0.5 to 0.5 dB | tt | -0.048 dB (other corners not yet run to the end) | schematic | `make response` |
-| -3 dB frequency, whole filter | 19.4 to 20.6 kHz | tt | 20.089 kHz | schematic | `make response` |
-| attenuation at 100 kHz, whole filter | 45 dB min | tt | 53.78 dB | schematic | `make response` |
-| SFDR, 10 kHz at 1.6 Vppd | 64 dB min | all | not yet measured (signoff/pending) | schematic | `make sfdr` |
-| supply current while filtering, whole filter | 560 uA max | tt | 317.7 uA | schematic | `signoff run signoff/tapir_ladder.toml` (CI) |
-| integrated noise, 20 Hz to 20 kHz (estimate from .noise) | 300 uVrms max | tt / ss_hot / ss_cold / ff_hot | 172.8 / 191.0 / 144.6 / 210.5 uVrms | schematic | `signoff sim signoff/tapir_ladder.toml noise` |
-| noise advantage of the assigned set (stretch) | 3 dB min | all | 0.23 dB (unmet) | schematic | same run |
-| noise advantage of the assigned set | reported | 125 C | 0.26 dB | ladder equations | `python3 tools/capassign.py assign design/ladder.toml` |
-| differential phase margin, worst of 8 cases | 60 deg min | all four | 70.7 deg (ss_cold) | schematic | `signoff sim signoff/tapir_ladder.toml stability` |
-| common-mode phase margin, worst of 8 cases | 45 deg min | all four | 68.7 deg (ss_hot) | schematic | same run |
-| clock non-overlap | 10 ns min | tt | 18.1 ns | schematic | `signoff sim signoff/tapir_ladder.toml lvlshift --corner tt` |
-| advance of phi1a/phi2a | 5 ns min | tt | 9.1 ns | schematic | same run |
-| bootsw on-resistance | 2000 ohm max | tt | 420 ohm | schematic | `signoff sim signoff/tapir_ladder.toml bootsw_ron --corner tt` |
-| bootsw on-resistance flatness | 5% max | tt | 2.6% | schematic | same run |
-| bootsw terminal voltage margin to vdd | 0 V min | tt | -5.3 mV (missed) | schematic | `signoff sim signoff/tapir_ladder.toml stress --corner tt` |
-| OTA open-loop gain | 66 dB min | tt | 78.9 dB | schematic | `signoff sim signoff/tapir_ladder.toml ota_ac --corner tt` |
-| test mux off leakage | 1 nA max | tt | 6e-5 nA | schematic | `signoff sim signoff/tapir_ladder.toml testmux --corner tt` |
-| f3db of the rounded capacitor set | 20 kHz +-0.5% | ideal | 20.09 kHz | ladder equations | `python3 tools/capassign.py assign design/ladder.toml` |
-| sampled kT/C noise of the assigned set | 200 uVrms target | 125 C | 188 uVrms | ladder equations | same run |
+| figure | limit | tt | ss_hot | ss_cold | ff_hot | mismatch at tt |
+|---|---|---|---|---|---|---|
+| passband gain at 1 kHz (dB) | -0.5 to 0.5 | -0.048 | -0.047 | -0.029 | -0.037 | |
+| f3db (kHz) | 19.4 to 20.6 | 20.083 | 20.080 | 20.081 | 20.075 | 20.065 to 20.079 (5 samples) |
+| attenuation at 100 kHz (dB) | 45 or more | 53.98 | 53.98 | 54.01 | 53.99 | |
+| SFDR, 10 kHz at 1.6 Vppd (dB) | 64 or more | 81.98 | 81.89 | 81.81 | 82.10 | 81.46 to 82.14 (3 samples) |
+| output noise 20 Hz to 20 kHz (uVrms) | 300 or less | 172.8 | 191.0 | 144.6 | 210.5 | |
+| supply current, vdd and vddd (uA) | 560 or less | 315.6 | | | | |
+| start-up to 50 mV of vcm (us) | 50 or less | 11.25 | 11.25 | 11.25 | 11.25 | |
+| self-test step against the ladder equations (%) | -5 to 5 | -0.057 to -0.047 | -0.066 to -0.048 | -0.054 to -0.048 | -0.058 to -0.043 | -0.47 to 0.74 (3 samples) |
+| OTA loop phase margin (deg) | 60 or more | 70.8 | 72.2 | 70.7 | 71.3 | |
+| CMFB loop phase margin (deg) | 45 or more | 69.8 | 68.7 | 68.9 | 70.2 | |
+| output offset, no trim (mV) | stretch | | | | | sigma 8.74 (5 samples) |
+| noise advantage of the assigned set (dB) | 3 or more (stretch) | 0.23 | 0.23 | 0.23 | 0.23 | |
+| clkgen non-overlap / advance (ns), block | 10 / 5 or more | 16.6 / 13.5 | | | | |
+| bootsw margin to vdd (mV), block | 0 or more | -10.0 (missed) | | | | |
+| bootsw on-resistance / flatness, block | 2000 ohm / 5 % | 422 / 3.2 | | | | |
+| OTA open-loop gain (dB), block | 66 or more | 78.9 | | | | |
+| test mux leakage (nA), block | 1 or less | 0.00006 | | | | |
+
+The capacitor set itself is judged on the ladder's z-domain equations (`python3
+tools/capassign.py assign design/ladder.toml`, run by `make test`): the rounded set puts f3db at
+20.09 kHz (+0.45%), its sampled kT/C noise is 188 uVrms against 194 uVrms for a single-unit set of
+the same total, a 0.26 dB advantage.
+
+Two figures miss: the bootstrap's margin to vdd (clock feedthrough takes one device 10 mV over
+vdd) and the noise advantage, a stretch row that this ladder's spread cannot reach
+(doc/design_review.rst, R10). Every whole-filter run ends at every corner and sample with the
+setting of benches/harness.inc; the run-time record (doc/runtime.rst) lists each run and its
+cost, which is still over the budget.
 
 ## Commands
 
@@ -54,17 +66,19 @@ On a fresh machine with the tools below:
 
 | command | what it does |
 |---|---|
-| `make response` | the main job: the whole filter on transistors at the typical corner, step response to gain, f3db and attenuation (about an hour of one core) |
+| `make response` | the main job: the whole filter on transistors at the typical corner, a step response identified into gain, f3db and attenuation (about 5 minutes of one core) |
 | `make test` | the tests: regenerates the capacitor arrays and compares them, runs pytest, then `signoff run` on every configuration in signoff/ |
 
 `.ci/run` installs the Python packages it needs, runs `make test`'s steps and prints
-signoff/pending. `make sfdr` and `make offset` run the two benches that are too long for CI.
+signoff/pending. `make response-long` and `make offset-long` run the long records that the short
+CI records were checked against (doc/runtime.rst).
 
-The whole-filter transients are the open problem of this release. A clock period costs 18 to 25 s
-of one core, so CI bounds each run by its bench's minutes, and the rows that those runs feed stand in
-signoff/pending; the typical corner's response, a 48-minute run, is met by `make response`. With
-other solver settings ngspice stopped such runs with "timestep too small" where the phases switch
-(doc/failures.rst, section 3.3, and doc/runtime.rst).
+Every whole-filter deck takes one solver setting from benches/harness.inc (gear, reltol 2e-3,
+trtol 3, a 20 ns step limit). It holds because the circuit has no transition that regenerates
+faster than the solver can follow: the clock generator's delay line has no ramp into a squaring
+stage, the bootstrapped switch charges its gate through a fixed boot voltage and its lift node
+follows the bottom plate from the edge, and the shifters' assist is soft. The failure record
+(doc/failures.rst) lists each stop met on the way, its cause and its fix.
 
 ## Tools
 
@@ -83,4 +97,5 @@ the pending list, signoff/pending.
 | design/ | ladder.toml (ratios) and capset.json (assignment), both written by tools/capassign.py |
 | signoff/ | the locked limits, the project's configuration and the pending list |
 | tests/ | pytest tests, their input cases, and planted faults |
+| sweeps/ | the long-record configuration behind make response-long and make offset-long |
 | doc/ | design review, design failures, run-time record |

@@ -99,9 +99,10 @@ test or run exists and passes now.
      - Windows cut to what the slowest pole needs; faults aim at short
        benches; a CI table of runs, periods and seconds per period is kept.
      - the run-time record
-     - every whole-filter run ends; CI takes 283 core-minutes of
-       whole-filter runs and 38 minutes on 8 cores; the 12 us slice costs
-       5.04 s a period against 5 (pending, runtime_budget)
+     - every whole-filter run ends; the last CI took 353 core-minutes of
+       whole-filter runs and 49 minutes on 8 cores; the 12 us slice costs
+       7.13 s a period against 5 on the machine of that CI (pending,
+       runtime_budget)
    * - R8
      - A 64 dBc spur is 0.25 mV a side, below the error that default ngspice
        tolerances allow on the integrator nodes.
@@ -109,8 +110,8 @@ test or run exists and passes now.
      - The sfdr deck sets its own tolerances from a numerical-floor run and a
        half-tolerance run.
      - floor and half-tolerance runs at tt
-     - run: 80.6 dBc at -30 dBFS (spurs 110.6 dB below full scale), 82.11
-       against 81.98 dBc at half the tolerance; the shared setting stands
+     - run: 79.8 dBc at -30 dBFS (spurs 109.8 dB below full scale), 81.93
+       against 81.90 dBc at half the tolerance; the shared setting stands
        (run-time record, section 3)
    * - R9
      - With each stage's smallest capacitor as its unit, integ1's input ratio

@@ -167,8 +167,9 @@ ladder with 1 uV of noise (doc/failures.rst, section 3.5), so the sfdr deck
 keeps its long record.
 
 The sfdr deck's tolerances were checked by the two runs of the design
-review's R8, both at tt on the schematic with the present circuit, and
-compared with the CI run at the same corner in the table below.
+review's R8, both at tt on the schematic with the present circuit and the
+8 ns power-up comb, and compared with the last CI's run at the same corner
+(section 4) in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -178,28 +179,30 @@ compared with the CI run at the same corner in the table below.
      - SFDR
    * - CI, tone at 1.6 Vppd
      - reltol 2e-3, trtol 3 (the decks)
-     - 81.98 dBc
+     - 81.90 dBc
    * - numerical floor, tone at -30 dBFS (``--at vpk=0.012649``)
      - reltol 2e-3, trtol 3
-     - 80.61 dBc
+     - 79.76 dBc
    * - half tolerance, tone at 1.6 Vppd
      - reltol 1e-3, trtol 3 (a copy of the harness)
-     - 82.11 dBc
+     - 81.93 dBc
 
-At -30 dBFS the largest spur is 110.6 dB below the full-scale tone, so the
+At -30 dBFS the largest spur is 109.8 dB below the full-scale tone, so the
 solver's own error floor lies 46 dB under the 64 dBc that the limit allows
-at full scale. Halving the tolerance moves the figure by 0.13 dB. The deck
-therefore keeps the setting that every whole-filter deck shares.
+at full scale. Halving the tolerance moves the figure by 0.03 dB. The deck
+therefore keeps the setting that every whole-filter deck shares. The same
+runs with the 2 ns comb gave 80.61 dBc and 82.11 against 81.98 dBc.
 
 4. CI table
 ===========
 
 The last CI ran every whole-filter deck at its corners and locked samples
-with the setting of benches/harness.inc, on 8 cores, and every run ended.
-The table below lists each run, the clock periods it simulated and its
-seconds of one core (ngspice's elapsed time; for selftest and startup, whose
-decks print no statistics, the time between the deck's and the log's last
-writes). Every core was busy, so a period costs more here than in section 1.
+with the setting of benches/harness.inc, on 8 cores of this record's
+machine, and every run ended. The table below lists each run, the clock
+periods it simulated and its seconds of one core (ngspice's elapsed time;
+for selftest and startup, whose decks print no statistics, the time between
+the deck's and the log's last writes). Every core was busy, so a period
+costs more here than in section 1.
 
 .. list-table::
    :header-rows: 1
@@ -212,170 +215,230 @@ writes). Every core was busy, so a period costs more here than in section 1.
    * - response
      - ff_hot
      - 61
-     - 419
-     - 6.87
+     - 524
+     - 8.60
    * - response
      - ss_cold
      - 61
-     - 318
-     - 5.21
+     - 397
+     - 6.50
    * - response
      - ss_hot
      - 61
-     - 301
-     - 4.93
+     - 402
+     - 6.59
    * - response
      - tt
      - 61
-     - 342
-     - 5.60
+     - 417
+     - 6.83
    * - response
      - tt_sample_1
      - 61
-     - 311
-     - 5.10
-   * - response
-     - tt_sample_2
-     - 61
-     - 306
-     - 5.01
-   * - response
-     - tt_sample_3
-     - 61
-     - 337
-     - 5.52
-   * - response
-     - tt_sample_4
-     - 61
-     - 338
-     - 5.55
-   * - response
-     - tt_sample_5
-     - 61
-     - 372
-     - 6.10
-   * - sfdr
-     - ff_hot
-     - 246
-     - 1,569
-     - 6.38
-   * - sfdr
-     - ss_cold
-     - 246
-     - 1,301
-     - 5.29
-   * - sfdr
-     - ss_hot
-     - 246
-     - 1,246
-     - 5.06
-   * - sfdr
-     - tt
-     - 246
-     - 1,392
-     - 5.66
-   * - sfdr
-     - tt_sample_1
-     - 246
-     - 1,275
-     - 5.18
-   * - sfdr
-     - tt_sample_2
-     - 246
-     - 1,288
-     - 5.23
-   * - sfdr
-     - tt_sample_3
-     - 246
-     - 1,274
-     - 5.18
-   * - offset
-     - tt_sample_1
-     - 58
-     - 278
-     - 4.80
-   * - offset
-     - tt_sample_2
-     - 58
-     - 296
-     - 5.11
-   * - offset
-     - tt_sample_3
-     - 58
-     - 271
-     - 4.68
-   * - offset
-     - tt_sample_4
-     - 58
-     - 252
-     - 4.34
-   * - offset
-     - tt_sample_5
-     - 58
-     - 257
-     - 4.43
-   * - selftest
-     - ff_hot
-     - 48
-     - 297
-     - 6.19
-   * - selftest
-     - ss_cold
-     - 48
-     - 176
-     - 3.66
-   * - selftest
-     - ss_hot
-     - 48
-     - 223
-     - 4.64
-   * - selftest
-     - tt
-     - 48
-     - 244
-     - 5.09
-   * - selftest
-     - tt_sample_1
-     - 48
-     - 183
-     - 3.82
-   * - selftest
-     - tt_sample_2
-     - 48
-     - 188
-     - 3.91
-   * - selftest
-     - tt_sample_3
-     - 48
-     - 184
-     - 3.84
-   * - startup
-     - ff_hot
-     - 60
-     - 427
-     - 7.12
-   * - startup
-     - ss_cold
-     - 60
-     - 371
-     - 6.18
-   * - startup
-     - ss_hot
-     - 60
-     - 378
-     - 6.31
-   * - startup
-     - tt
-     - 60
-     - 392
+     - 398
      - 6.53
+   * - response
+     - tt_sample_2
+     - 61
+     - 414
+     - 6.79
+   * - response
+     - tt_sample_3
+     - 61
+     - 401
+     - 6.57
+   * - response
+     - tt_sample_4
+     - 61
+     - 407
+     - 6.68
+   * - response
+     - tt_sample_5
+     - 61
+     - 389
+     - 6.37
+   * - sfdr
+     - ff_hot
+     - 246
+     - 2,024
+     - 8.23
+   * - sfdr
+     - ss_cold
+     - 246
+     - 1,653
+     - 6.72
+   * - sfdr
+     - ss_hot
+     - 246
+     - 1,521
+     - 6.18
+   * - sfdr
+     - tt
+     - 246
+     - 1,731
+     - 7.04
+   * - sfdr
+     - tt_sample_1
+     - 246
+     - 1,608
+     - 6.54
+   * - sfdr
+     - tt_sample_2
+     - 246
+     - 1,677
+     - 6.82
+   * - sfdr
+     - tt_sample_3
+     - 246
+     - 1,636
+     - 6.65
+   * - offset
+     - tt_sample_1
+     - 58
+     - 338
+     - 5.83
+   * - offset
+     - tt_sample_2
+     - 58
+     - 368
+     - 6.34
+   * - offset
+     - tt_sample_3
+     - 58
+     - 335
+     - 5.78
+   * - offset
+     - tt_sample_4
+     - 58
+     - 373
+     - 6.43
+   * - offset
+     - tt_sample_5
+     - 58
+     - 375
+     - 6.47
+   * - selftest
+     - ff_hot
+     - 48
+     - 378
+     - 7.88
+   * - selftest
+     - ss_cold
+     - 48
+     - 260
+     - 5.43
+   * - selftest
+     - ss_hot
+     - 48
+     - 259
+     - 5.39
+   * - selftest
+     - tt
+     - 48
+     - 298
+     - 6.21
+   * - selftest
+     - tt_sample_1
+     - 48
+     - 270
+     - 5.62
+   * - selftest
+     - tt_sample_2
+     - 48
+     - 279
+     - 5.82
+   * - selftest
+     - tt_sample_3
+     - 48
+     - 265
+     - 5.52
+   * - startup
+     - ff_hot
+     - 60
+     - 462
+     - 7.70
+   * - startup
+     - ss_cold
+     - 60
+     - 399
+     - 6.65
+   * - startup
+     - ss_hot
+     - 60
+     - 372
+     - 6.20
+   * - startup
+     - tt
+     - 60
+     - 420
+     - 7.00
    * - idd
      - tt
      - 20
-     - 153
-     - 7.65
+     - 123
+     - 6.15
 
-The whole-filter runs took 16,958 s, 283 core-minutes, against the 200
-aimed at; sfdr alone is 155 of them. The whole CI took 38.4 minutes on 8
-cores, within the 90 allowed. runtime_budget stays in signoff/pending with
-these figures.
+The whole-filter runs took 21,174 s, 353 core-minutes, against the 200
+aimed at; sfdr alone is 198 of them. The CI before it, on the earlier
+machine with the 2 ns comb, took 283 core-minutes for the same runs. The
+whole CI took 49 minutes on 8 cores, within the 90 allowed. runtime_budget
+stays in signoff/pending with these figures.
+
+5. Step limit doubled
+=====================
+
+The solver setting counts as robust only where every whole-filter run also
+ends with the step limit doubled. After the last CI, the same 33 runs were
+made with a 40 ns limit on the same tree (``signoff sim
+signoff/tapir_ladder.toml response sfdr offset idd startup selftest --at
+tmax=40n -j 8``), and every one ended, with no "timestep too small". They
+took 414 core-minutes and 53 minutes on 8 cores; a longer limit saves no
+time, because the cost lies in the steps across the clock edges. The table
+below compares their figures with the CI's (20 ns), all from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Runs
+     - CI, 20 ns
+     - 40 ns
+     - Largest change in one run
+   * - gain at 1 kHz (dB)
+     - 9
+     - -0.043 to -0.028
+     - -0.054 to -0.013
+     - 0.029
+   * - f3db (kHz)
+     - 9
+     - 20.065 to 20.086
+     - 20.070 to 20.081
+     - 0.013
+   * - attenuation at 100 kHz (dB)
+     - 9
+     - 53.98 to 54.01
+     - 53.98 to 54.03
+     - 0.04
+   * - SFDR (dBc)
+     - 7
+     - 81.52 to 82.20
+     - 81.49 to 82.25
+     - 0.37
+   * - offset (mV)
+     - 5
+     - -20.288 to 1.577
+     - -20.289 to 1.582
+     - 0.006
+   * - start-up (us)
+     - 4
+     - 11.2502
+     - 11.2504
+     - 0.0002
+   * - self-test step error (%)
+     - 28
+     - -0.469 to 0.742
+     - -0.469 to 0.742
+     - 0.002
+
+Every change is far inside the margin of its row. The gain at 1 kHz moves
+most against its size: 0.03 dB, against the 0.5 dB allowed.

@@ -31,14 +31,14 @@ still open are in signoff/pending.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_hot | mismatch at tt |
 |---|---|---|---|---|---|---|
-| passband gain at 1 kHz (dB) | -0.5 to 0.5 | -0.048 | -0.047 | -0.029 | -0.037 | |
-| f3db (kHz) | 19.4 to 20.6 | 20.083 | 20.080 | 20.081 | 20.075 | 20.065 to 20.079 (5 samples) |
-| attenuation at 100 kHz (dB) | 45 or more | 53.98 | 53.98 | 54.01 | 53.99 | |
-| SFDR, 10 kHz at 1.6 Vppd (dB) | 64 or more | 81.98 | 81.89 | 81.81 | 82.10 | 81.46 to 82.14 (3 samples) |
+| passband gain at 1 kHz (dB) | -0.5 to 0.5 | -0.042 | -0.042 | -0.042 | -0.043 | |
+| f3db (kHz) | 19.4 to 20.6 | 20.079 | 20.079 | 20.086 | 20.079 | 20.065 to 20.079 (5 samples) |
+| attenuation at 100 kHz (dB) | 45 or more | 53.99 | 53.99 | 53.99 | 53.98 | |
+| SFDR, 10 kHz at 1.6 Vppd (dB) | 64 or more | 81.90 | 81.96 | 81.88 | 81.88 | 81.52 to 82.20 (3 samples) |
 | output noise 20 Hz to 20 kHz (uVrms) | 300 or less | 172.8 | 191.0 | 144.6 | 210.5 | |
 | supply current, vdd and vddd (uA) | 560 or less | 315.6 | | | | |
 | start-up to 50 mV of vcm (us) | 50 or less | 11.25 | 11.25 | 11.25 | 11.25 | |
-| self-test step against the ladder equations (%) | -5 to 5 | -0.057 to -0.047 | -0.066 to -0.048 | -0.054 to -0.048 | -0.058 to -0.043 | -0.47 to 0.74 (3 samples) |
+| self-test step against the ladder equations (%) | -5 to 5 | -0.066 to -0.047 | -0.066 to -0.048 | -0.054 to -0.048 | -0.058 to -0.044 | -0.47 to 0.74 (3 samples) |
 | OTA loop phase margin (deg) | 60 or more | 70.8 | 72.2 | 70.7 | 71.3 | |
 | CMFB loop phase margin (deg) | 45 or more | 69.8 | 68.7 | 68.9 | 70.2 | |
 | output offset, no trim (mV) | stretch | | | | | sigma 8.74 (5 samples) |
@@ -57,8 +57,8 @@ the same total, a 0.26 dB advantage.
 Two figures miss: the bootstrap's margin to vdd (clock feedthrough takes one device 10 mV over
 vdd) and the noise advantage, a stretch row that this ladder's spread cannot reach
 (doc/design_review.rst, R10). Every whole-filter run ends at every corner and sample with the
-setting of benches/harness.inc; the run-time record (doc/runtime.rst) lists each run and its
-cost, which is still over the budget.
+setting of benches/harness.inc, and again with its step limit doubled; the run-time record
+(doc/runtime.rst) lists each run and its cost, which is still over the budget.
 
 ## Commands
 
@@ -66,7 +66,7 @@ On a fresh machine with the tools below:
 
 | command | what it does |
 |---|---|
-| `make response` | the main job: the whole filter on transistors at the typical corner, a step response identified into gain, f3db and attenuation (about 5 minutes of one core) |
+| `make response` | the main job: the whole filter on transistors at the typical corner, a step response identified into gain, f3db and attenuation (about 7 minutes of one core) |
 | `make test` | the tests: regenerates the capacitor arrays and compares them, runs pytest, then `signoff run` on every configuration in signoff/ |
 
 `.ci/run` installs the Python packages it needs, runs `make test`'s steps and prints

@@ -6,7 +6,7 @@ CONFIG  := signoff/tapir_ladder.toml
 LONG    := sweeps/tapir_ladder_long.toml
 GENERATED := design/ladder.toml design/capset.json spice/integ*_caps.spice spice/single/integ*_caps.spice
 
-.PHONY: all caps regenerate response response-long offset-long test pytest signoff clean
+.PHONY: all caps regenerate response response-long offset-long tone-100k crossings test pytest signoff clean
 
 all: caps
 
@@ -34,6 +34,18 @@ response-long:
 
 offset-long:
 	signoff sim $(LONG) offset --corner tt --samples 2 --at tstop=116u
+
+tone-100k:
+	signoff sim $(LONG) tone --corner ff_hot --samples 2 --at fin=100k
+
+# ------------------------------------------------------------------------------
+# Block benches at the crossings, once outside CI; record them in doc/crossings.rst
+# ------------------------------------------------------------------------------
+CROSSINGS := ss_cold,ff_hot_low,ss_cold_high,ff_cold,tt_bcs,tt_wcs,ss_hot_bcs,ff_hot_wcs
+BLOCKS    := lvlshift stress bootsw_ron ota_ac testmux stability
+
+crossings:
+	signoff sim sweeps/tapir_ladder_crossings.toml $(BLOCKS) --corner $(CROSSINGS) -j 1
 
 # ------------------------------------------------------------------------------
 # Tests

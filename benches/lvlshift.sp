@@ -123,8 +123,23 @@ cphi2ab  phi2ab  0       140f
 .meas tran iclk avg i(vclkgen) from=1.0u to=6.0u
 .meas tran idd_clk_ua param='iclk*1e6'
 
+* ------------------------------------------------------------------------------
+* Supply crossing
+* ------------------------------------------------------------------------------
+* vdd and vddd are independent supplies, so the timing is taken again with
+* vdd at the other end of its range against the corner's vddd: 3.6 V with
+* 1.08 V at ss and 2.7 V with 1.32 V at ff. Every figure prints twice.
 .control
 set num_threads=1
+run
+if @vsup[dc] < 3.15
+  alterparam vdd = 3.6
+else
+  alterparam vdd = 2.7
+end
+reset
+run
+quit
 .endc
 
 .end

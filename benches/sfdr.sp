@@ -13,10 +13,11 @@ tapir-ladder sfdr: coherent 10 kHz tone at 1.6 Vppd
 
 .param trst = 5u
 .param vpk  = 0.4
+.param fin  = 10k
 
 vcmi cmi  0 pwl(0 0 {tsup} {vdd/2})
-vinp inpx cmi sin(0 {vpk} 10k {trst})
-vinn innx cmi sin(0 {-vpk} 10k {trst})
+vinp inpx cmi sin(0 {vpk} {fin} {trst})
+vinn innx cmi sin(0 {-vpk} {fin} {trst})
 rinp inpx vinp 1k
 rinn innx vinn 1k
 

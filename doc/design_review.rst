@@ -64,17 +64,21 @@ test or run exists and passes now.
      - rst shorts the integrating capacitors only. The self-test waits 6 us
        after reset before its baseline strobe.
      - selftest prints each integrator's output common mode at injection
-     - met: -2.3 to 7.2 mV at the four corners (CI); the row is judged at
-       tt until the corners follow
+     - met: -2.3 to 7.2 mV over the four integrators at the four corners;
+       the row, on integ4, is judged at every corner (CI)
    * - R4
      - The corners never pair vddd 1.08 V with vdd 3.6 V, where a shifter
        sized for the locked corners stops clk or sticks rst.
      - high
      - Supplies are independent. The lvlshift bench runs at vddd 1.08 V with
        vdd 3.6 V (ss, -40 C) and vddd 1.32 V with vdd 2.7 V (ff, 125 C).
-     - lvlshift bench; project rows at tt (non-overlap 18.1 ns, advance
-       9.1 ns), the crossings run once outside CI (both met)
-     - met at tt; crossing rows not yet kept
+     - lvlshift bench at every corner, run again with vdd at the other end
+       of its range against the corner's vddd, so ss_cold and ff_hot hold
+       both points; every block bench at the crossings by make crossings
+       (the crossings record)
+     - met: non-overlap 12.5 ns and advance 10.7 ns at vddd 1.08 V with
+       vdd 3.6 V (ss, -40 C), 26.4 and 21.1 ns at vddd 1.32 V with vdd
+       2.7 V (ff, 125 C), judged in CI
    * - R5
      - At ff_hot with full swing and the common mode raised, the bootstrap
        gate reaches 5.6 V and the discharge device sees 5 V.
@@ -83,7 +87,8 @@ test or run exists and passes now.
        every Vgs, Vgd and Vds stays within vdd.
      - stress bench, margin to vdd of every bootsw device
      - missed: 10.0 mV over vdd at tt, 11.1 mV at ff_hot, from edge
-       feedthrough (pending)
+       feedthrough; the row is judged at every corner, and misses by 7.5
+       to 11.8 mV at the crossings (pending)
    * - R6
      - In the hold phase the feedback factor rises to 0.95 and the load falls
        to a third, so an OTA with 60 degrees in transfer has 25 in hold.

@@ -309,6 +309,29 @@ kernels round differently (the same machine with OPENBLAS_CORETYPE=Haswell
 wrote the committed digits). capassign now writes every float to ten
 significant digits; the integer unit counts and the netlists never differed.
 
+3.7 Attenuation spread under mismatch
+-------------------------------------
+
+With the first release the five locked samples at ff_hot read the
+attenuation at 100 kHz as 51.56 to 54.25 dB against 53.76 dB without
+mismatch, and f3db as 19.77 to 20.17 kHz, though capacitor mismatch of a few
+tenths of a percent moves a ladder's attenuation far less. Those figures
+came from the differenced step over a long record. In the response deck the
+step follows reset release by 14 periods, while the output offset, which
+mismatch sets anywhere up to 20 mV, is still settling through the slowest
+pole (21 periods). The differenced record takes that settling for part of
+the impulse response, and at 100 kHz, where the true response is 54 dB
+down, the error can exceed it. The first release was not run again, but the
+present circuit at ff_hot, read three ways under the same samples, shows
+the effect (doc/runtime.rst, section 3): the differenced step reads 48.42
+and 51.85 dB under samples 1 and 2, the identified response of the CI deck
+53.97 and 53.99 dB, and a settled 100 kHz tone 54.01 and 54.02 dB. The
+spread comes from the method, not the circuit. The identified response fits a
+constant and a free initial state with the difference equation, so the
+offset's settling stays out of it; it has been the CI method since the
+short records came in. The differenced step is kept only for the long
+record at tt without mismatch, where there is no offset to settle.
+
 4. Still open
 =============
 

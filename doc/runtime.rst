@@ -162,6 +162,42 @@ The short figures agree with the long ones within 0.001 dB, 0.05% and
 difference, 0.21 dB at 100 kHz, where the output is 54 dB down, is small
 against the 9 dB by which that figure clears its limit.
 
+The differenced step holds only where the offset has settled before the
+step. Under mismatch it has not, and the long method reads the attenuation
+at 100 kHz several dB low (doc/failures.rst, section 3.7). The table below
+gives the worst of the five ff_hot samples (53.97 to 54.00 dB by the CI
+method) and the next, each read three ways: the CI method and the long
+method from one 142 us response run (``signoff sim
+sweeps/tapir_ladder_long.toml response --corner ff_hot --samples 2 --at
+tstop=142u``), and a 100 kHz tone at 1.6 Vppd read from one settled period
+of 100 samples after 145 periods (``make tone-100k``, the gain against the
+input rather than the DC gain, which differs by 0.04 dB). All figures are
+from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ff_hot run
+     - Identified step (CI method)
+     - Differenced step, 142 us
+     - 100 kHz tone
+   * - no mismatch
+     - 53.98 dB
+     - 54.19 dB
+     - not run
+   * - sample 1
+     - 53.97 dB
+     - 48.42 dB
+     - 54.01 dB
+   * - sample 2
+     - 53.99 dB
+     - 51.85 dB
+     - 54.02 dB
+
+The identified response agrees with the tone within 0.04 dB under both
+samples, so the CI method stands under mismatch and the long method is used
+without it only.
+
 Fitting the start-up modes out of a short SFDR record failed on the ideal
 ladder with 1 uV of noise (doc/failures.rst, section 3.5), so the sfdr deck
 keeps its long record.

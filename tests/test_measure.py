@@ -201,6 +201,22 @@ def test_sfdr_refuses_bad_record():
         ms.sfdr_db([0.0, 1.0], 1)
 
 
+def test_tone_gain_known_answer():
+    # a 100 kHz tone 54 dB under a 0.8 V input, beside a larger 20 kHz mode
+    record = 0.8 * 10 ** (-54 / 20) * tone(k=10) + 0.01 * tone(k=2) + 0.3
+    assert ms.tone_gain_db(record, 10, 0.8) == pytest.approx(-54.0, abs=0.01)
+    assert ms.tone_gain_db(record, 10, 0.4) == pytest.approx(-47.98, abs=0.01)
+
+
+def test_tone_gain_refuses_bad_record():
+    with pytest.raises(ms.MeasureError):
+        ms.tone_gain_db([0.0, 1.0], 1, 0.8)
+    with pytest.raises(ms.MeasureError):
+        ms.tone_gain_db(tone(k=10), 10, 0.0)
+    with pytest.raises(ms.MeasureError):
+        ms.tone_gain_db(np.zeros(100), 10, 0.8)
+
+
 @pytest.mark.parametrize("values, lowest, expected", [
     ({"a": 61.0, "b": 72.0}, True, ("a", 61.0)), ({"a": 72.0, "b": 61.0}, True, ("b", 61.0)),
     ({"a": 1.0, "b": -3.0}, False, ("a", 1.0)), ({"a": -3.0, "b": 1.0}, False, ("b", 1.0))])

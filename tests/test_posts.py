@@ -9,6 +9,7 @@ import measure as ms
 import offset_post
 import selftest_post
 import sfdr_post
+import tone_post
 import startup_post
 
 
@@ -217,3 +218,30 @@ def test_assigned_poles_known_answer(assigned_ladder):
 def test_offset_constant_record_is_refused(assigned_ladder):
     with pytest.raises(ms.MeasureError, match="constant"):
         ms.settled_value(np.full(40, 0.002), lz.poles(assigned_ladder))
+
+
+# ------------------------------------------------------------------------------
+# Tone gain
+# ------------------------------------------------------------------------------
+
+def test_tone_post_reads_settled_tone(tmp_path):
+    periods = np.arange(250)
+    settled = 0.8 * 10 ** (-54 / 20) * np.sin(2 * np.pi * 10 * periods / 100)
+    start = 0.05 * np.exp(-periods / 21) * np.sin(2 * np.pi * 2 * periods / 100)
+    write_tone(tmp_path / "sfdr.txt", settled + start)
+    result = tone_post.figures(tmp_path / "sfdr.txt", 145, 10, 0.4)
+    assert result["tone_atten_db"] == pytest.approx(54.0, abs=0.05)
+    assert result["tone_gain_db"] == pytest.approx(-54.0, abs=0.05)
+
+
+def test_tone_post_refuses_missing_and_garbled(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert tone_post.main([]) == 1
+    periods = np.arange(250)
+    write_tone(tmp_path / "sfdr.txt", 1e-3 * np.sin(2 * np.pi * 10 * periods / 100))
+    assert tone_post.main([]) == 0
+    lines = (tmp_path / "sfdr.txt").read_text().splitlines()
+    lines[100] = "garbled"
+    (tmp_path / "sfdr.txt").write_text("\n".join(lines))
+    assert tone_post.main([]) == 1
+

@@ -284,6 +284,19 @@ def sfdr_db(samples, tone_bin):
     return 20 * math.log10(fundamental / spur), int(np.argmax(others) + 1 + (np.argmax(others) + 1 >= tone_bin))
 
 
+def tone_gain_db(samples, tone_bin, amplitude):
+    """Amplitude of a coherent tone against the input amplitude, DC left out."""
+    x = np.asarray(samples, dtype=float)
+    if len(x) < 8 or not 0 < tone_bin < len(x) // 2:
+        raise MeasureError("record too short or tone bin out of range")
+    if not amplitude > 0:
+        raise MeasureError("the input amplitude must be positive")
+    spectrum = np.abs(np.fft.rfft(x - np.mean(x)))
+    if not spectrum[tone_bin] > 0:
+        raise MeasureError("no tone in the record")
+    return 20 * math.log10(2 * spectrum[tone_bin] / len(x) / amplitude)
+
+
 def worst(values, lowest=True):
     """The worst of named figures: (name, value); the lowest by default."""
     if not values:

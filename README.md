@@ -43,11 +43,12 @@ still open are in signoff/pending.
 | CMFB loop phase margin (deg) | 45 or more | 69.8 | 68.7 | 68.9 | 70.2 | |
 | output offset, no trim (mV) | stretch | | | | | sigma 8.74 (5 samples) |
 | noise advantage of the assigned set (dB) | 3 or more (stretch) | 0.23 | 0.23 | 0.23 | 0.23 | |
-| clkgen non-overlap / advance (ns), block | 10 / 5 or more | 16.6 / 13.5 | | | | |
-| bootsw margin to vdd (mV), block | 0 or more | -10.0 (missed) | | | | |
+| self-test output common mode at injection (mV) | -50 to 50 | 4.2 | -1.2 | 7.2 | -0.8 | |
+| clkgen non-overlap / advance (ns), block, both ends of vdd | 10 / 5 or more | 16.6 / 13.5 | 21.7 / 17.6 | 12.5 / 10.7 | 19.7 / 15.9 | |
+| bootsw margin to vdd (mV), block | 0 or more | -10.0 (missed) | -10.4 (missed) | -10.8 (missed) | -11.1 (missed) | |
 | bootsw on-resistance / flatness, block | 2000 ohm / 5 % | 422 / 3.2 | | | | |
 | OTA open-loop gain (dB), block | 66 or more | 78.9 | | | | |
-| test mux leakage (nA), block | 1 or less | 0.00006 | | | | |
+| test mux leakage (nA), block | 1 or less | 0.00006 | 0.027 | 0.000003 | 0.060 | |
 
 The capacitor set itself is judged on the ladder's z-domain equations (`python3
 tools/capassign.py assign design/ladder.toml`, run by `make test`): the rounded set puts f3db at
@@ -58,7 +59,9 @@ Two figures miss: the bootstrap's margin to vdd (clock feedthrough takes one dev
 vdd) and the noise advantage, a stretch row that this ladder's spread cannot reach
 (doc/design_review.rst, R10). Every whole-filter run ends at every corner and sample with the
 setting of benches/harness.inc, and again with its step limit doubled; the run-time record
-(doc/runtime.rst) lists each run and its cost, which is still over the budget.
+(doc/runtime.rst) lists each run and its cost, which is still over the budget. Every block bench
+also ran once at the crossings of supply, temperature and passive corners that the locked corners
+leave out (`make crossings`, doc/crossings.rst), where only the bootstrap's margin misses.
 
 ## Commands
 
@@ -71,7 +74,8 @@ On a fresh machine with the tools below:
 
 `.ci/run` installs the Python packages it needs, runs `make test`'s steps and prints
 signoff/pending. `make response-long` and `make offset-long` run the long records that the short
-CI records were checked against (doc/runtime.rst).
+CI records were checked against (doc/runtime.rst). `make crossings` runs every block bench at the
+crossings (doc/crossings.rst).
 
 Every whole-filter deck takes one solver setting from benches/harness.inc (gear, reltol 2e-3,
 trtol 3, a 20 ns step limit). It holds because the circuit has no transition that regenerates
@@ -97,5 +101,5 @@ the pending list, signoff/pending.
 | design/ | ladder.toml (ratios) and capset.json (assignment), both written by tools/capassign.py |
 | signoff/ | the locked limits, the project's configuration and the pending list |
 | tests/ | pytest tests, their input cases, and planted faults |
-| sweeps/ | the long-record configuration behind make response-long and make offset-long |
-| doc/ | design review, design failures, run-time record |
+| sweeps/ | the long-record configuration behind make response-long and make offset-long, and the crossings behind make crossings |
+| doc/ | design review, design failures, run-time record, crossings record |

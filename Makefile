@@ -4,6 +4,7 @@
 PYTHON  ?= python3
 CONFIG  := signoff/tapir_ladder.toml
 LONG    := sweeps/tapir_ladder_long.toml
+CROSS   := sweeps/tapir_ladder_crossings.toml
 GENERATED := design/ladder.toml design/capset.json spice/integ*_caps.spice spice/single/integ*_caps.spice
 
 .PHONY: all caps regenerate response response-long offset-long tone-100k crossings test pytest signoff clean
@@ -45,7 +46,7 @@ CROSSINGS := ss_cold,ff_hot_low,ss_cold_high,ff_cold,tt_bcs,tt_wcs,ss_hot_bcs,ff
 BLOCKS    := lvlshift stress bootsw_ron ota_ac testmux stability
 
 crossings:
-	signoff sim sweeps/tapir_ladder_crossings.toml $(BLOCKS) --corner $(CROSSINGS) -j 1
+	signoff sim $(CROSS) $(BLOCKS) --corner $(CROSSINGS) -j 1
 
 # ------------------------------------------------------------------------------
 # Tests

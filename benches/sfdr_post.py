@@ -12,10 +12,14 @@ import measure  # noqa: E402
 SAMPLES, TONE_BIN = 100, 1
 
 
-def figures(path, first, fclk=1e6):
+def settled_record(path, first, fclk=1e6):
+    """The phi2 samples of one settled tone period, from period first."""
     time, (vout,) = measure.read_wrdata(path, 1)
-    record = measure.sample(time, vout, [(first + n + 0.95) / fclk for n in range(SAMPLES)])
-    value, spur = measure.sfdr_db(record, TONE_BIN)
+    return measure.sample(time, vout, [(first + n + 0.95) / fclk for n in range(SAMPLES)])
+
+
+def figures(path, first):
+    value, spur = measure.sfdr_db(settled_record(path, first), TONE_BIN)
     return {"sfdr_db": value, "spur_harmonic": spur}
 
 

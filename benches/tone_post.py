@@ -8,16 +8,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 import measure  # noqa: E402
+from sfdr_post import settled_record  # noqa: E402
 
-SAMPLES = 100
 
-
-def figures(path, first, tone_bin, vpk, fclk=1e6):
-    time, (vout,) = measure.read_wrdata(path, 1)
-    record = measure.sample(time, vout, [(first + n + 0.95) / fclk for n in range(SAMPLES)])
-
+def figures(path, first, tone_bin, vpk):
     # The differential input swings 2 vpk
-    gain = measure.tone_gain_db(record, tone_bin, 2 * vpk)
+    gain = measure.tone_gain_db(settled_record(path, first), tone_bin, 2 * vpk)
     return {"tone_gain_db": gain, "tone_atten_db": -gain}
 
 

@@ -244,4 +244,3 @@ def test_tone_post_refuses_missing_and_garbled(tmp_path, monkeypatch):
     lines[100] = "garbled"
     (tmp_path / "sfdr.txt").write_text("\n".join(lines))
     assert tone_post.main([]) == 1
-

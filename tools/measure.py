@@ -270,12 +270,17 @@ def impulse(b, a, length):
 # Spectrum
 # ------------------------------------------------------------------------------
 
-def sfdr_db(samples, tone_bin):
-    """Fundamental against the largest other bin of a coherent record, DC left out."""
+def _spectrum(samples, tone_bin):
+    """Magnitude spectrum of a coherent record with its mean removed."""
     x = np.asarray(samples, dtype=float)
     if len(x) < 8 or not 0 < tone_bin < len(x) // 2:
         raise MeasureError("record too short or tone bin out of range")
-    spectrum = np.abs(np.fft.rfft(x - np.mean(x)))
+    return np.abs(np.fft.rfft(x - np.mean(x)))
+
+
+def sfdr_db(samples, tone_bin):
+    """Fundamental against the largest other bin of a coherent record, DC left out."""
+    spectrum = _spectrum(samples, tone_bin)
     fundamental = spectrum[tone_bin]
     others = np.delete(spectrum[1:], tone_bin - 1)
     spur = np.max(others)
@@ -286,15 +291,12 @@ def sfdr_db(samples, tone_bin):
 
 def tone_gain_db(samples, tone_bin, amplitude):
     """Amplitude of a coherent tone against the input amplitude, DC left out."""
-    x = np.asarray(samples, dtype=float)
-    if len(x) < 8 or not 0 < tone_bin < len(x) // 2:
-        raise MeasureError("record too short or tone bin out of range")
+    spectrum = _spectrum(samples, tone_bin)
     if not amplitude > 0:
         raise MeasureError("the input amplitude must be positive")
-    spectrum = np.abs(np.fft.rfft(x - np.mean(x)))
     if not spectrum[tone_bin] > 0:
         raise MeasureError("no tone in the record")
-    return 20 * math.log10(2 * spectrum[tone_bin] / len(x) / amplitude)
+    return 20 * math.log10(2 * spectrum[tone_bin] / len(samples) / amplitude)
 
 
 def worst(values, lowest=True):

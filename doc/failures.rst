@@ -143,6 +143,12 @@ to 124 devices. When both select bits change at once, the pass-gate decode
 passes through the other codes for about a nanosecond (en4 rises to 1.68 V
 at tt). The production sequence changes one bit at a time, so this is not
 mended.
+
+The lvlshift bench takes its timing a second time with vdd at the other end
+of its range. With the second run and no quit at the end of the control
+section, ngspice in batch mode measured a third time after the section,
+some of those measures found nothing, and that voided the run. The section
+now ends with quit.
 3. Whole-circuit simulation
 ===========================
 

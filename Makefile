@@ -5,11 +5,14 @@ PYTHON  ?= python3
 CONFIG  := signoff/tapir_ladder.toml
 LONG    := sweeps/tapir_ladder_long.toml
 CROSS   := sweeps/tapir_ladder_crossings.toml
+DRAWN   := signoff/integ1.toml
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 GENERATED := design/ladder.toml design/capset.json spice/integ*_caps.spice spice/single/integ*_caps.spice
 
-.PHONY: all caps regenerate response response-long offset-long tone-100k crossings test pytest signoff clean
+.PHONY: all caps regenerate layout response response-long offset-long tone-100k crossings test pytest signoff clean
 
-all: caps
+all: caps layout
 
 # ------------------------------------------------------------------------------
 # Capacitance assignment: regenerate and compare with the committed files
@@ -20,6 +23,17 @@ regenerate:
 
 caps: regenerate
 	git diff --exit-code -- $(GENERATED)
+
+# ------------------------------------------------------------------------------
+# integ1 drawn: its schematic without estimated loads, then the layout script
+# ------------------------------------------------------------------------------
+layout:
+	$(PYTHON) tools/drawnview.py integ1 --out build/drawn/integ1.spice \
+	    --devices build/drawn/integ1.devices
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    ../../layout/integ1.tcl < /dev/null > magic.log 2>&1
+	grep -q '^integ1: ' build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Main job: the whole filter's response at the typical corner
@@ -55,9 +69,10 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
+	signoff run $(DRAWN)
 	signoff run $(CONFIG)
 
-test: caps pytest signoff
+test: caps layout pytest signoff
 
 clean:
 	rm -rf build

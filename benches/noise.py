@@ -62,6 +62,7 @@ class NoiseError(Exception):
 # ------------------------------------------------------------------------------
 LEAF_CELLS = ["ota", "cmfb", "bias", "bootsw", "tgate"]
 CAP_CELLS = [f"integ{k}_caps" for k in range(1, 5)]
+STAGES = [f"integ{k}" for k in range(1, 5)]
 
 # Left plates of each stage's branches, in the order of the ladder's branches
 # into that stage; every right plate is rp/rn.
@@ -459,6 +460,10 @@ def compose_netlist(signoff_text, arrays):
     whatever the given netlist holds.
     """
     text = signoff_text
+    # Each deck includes its integrator's schematic and probes nets inside
+    # it, so a drawn integrator's extracted copy is left out here.
+    for name in STAGES:
+        text = remove_subckt(text, name)
     if arrays == "single":
         for name in CAP_CELLS:
             text = remove_subckt(text, name)

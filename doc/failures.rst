@@ -219,6 +219,16 @@ the nodes that moved most in the last accepted step.
   supplies.inc now uses 8 ns. The startup deck's own comb over its 10 us
   ramp went from 2 to 8 ns as well; 14 us of that deck ran at the four
   corners with 20 and 40 ns limits.
+- Phase edges in the integ1 charge bench (integ1 and integ2 with clkgen,
+  the shifters and the bias). Two early versions of the deck stopped on a
+  phi1 rise, each time with clkgen's ck2 up about 0.6 V in the last accepted
+  step and integ1's input switches turning on. With reset rising with vddd
+  it stopped at ss_hot (12.065 us, 20 ns limit, ck2 up 0.62 V in 0.9 ns).
+  An added breakpoint every 8 ns over the 96 ns after each clock edge let
+  that run end, but the run at tt with 40 ns then stopped (3.037 us, ck2
+  up 0.59 V in 0.4 ns, sonb down 0.41 V). The present deck ramps reset as
+  normal.inc does and has no such comb, and it ends at the four corners with
+  20 and 40 ns limits (8 runs).
 
 The settings tried on a 12 us slice of the response deck (the typical-corner
 figures are iterations a period over 4 to 12 us) are listed below. All but

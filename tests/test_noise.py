@@ -283,3 +283,21 @@ def test_unsettled_operating_point_fails(bench):
         bench.check_operating_point("deck", dict(op, **{"v(xi.xcore.cmc)": 0.935}))
     with pytest.raises(bench.NoiseError, match="outputs at"):
         bench.check_operating_point("deck", dict(op, **{"v(op)": 1.167, "v(on)": 1.167}))
+
+
+# ------------------------------------------------------------------------------
+# Netlist given by signoff
+# ------------------------------------------------------------------------------
+def test_drawn_integrator_is_taken_from_the_schematic(bench, root):
+    given = textwrap.dedent("""\
+        .subckt integ1 vinp vinn
+        X0 a b c d sg13_hv_nmos w=1u l=0.45u
+        .ends
+        .subckt ota inp inn outp outn cmc vbp vbpc vbnc vbn vdd vss
+        .ends ota
+        """)
+    text = bench.compose_netlist(given, "assigned")
+    names = bench.subckt_names(text)
+    assert "integ1" not in names
+    assert names.count("ota") == 1
+    assert names.count("integ1_caps") == 1

@@ -1,9 +1,10 @@
 # ------------------------------------------------------------------------------
-# test_posts.py    start-up, self-test and SFDR post scripts
+# test_posts.py    start-up, self-test, SFDR and charge post scripts
 # ------------------------------------------------------------------------------
 import numpy as np
 import pytest
 
+import charge_post
 import ladder as lz
 import measure as ms
 import offset_post
@@ -244,3 +245,111 @@ def test_tone_post_refuses_missing_and_garbled(tmp_path, monkeypatch):
     lines[100] = "garbled"
     (tmp_path / "sfdr.txt").write_text("\n".join(lines))
     assert tone_post.main([]) == 1
+
+
+# ------------------------------------------------------------------------------
+# Branch charge gains of integ1
+# ------------------------------------------------------------------------------
+
+# unit counts over 57, branch b crossed
+CHARGE_RATIOS = {"input": 10 / 57, "damp": 9 / 57, "b": -7 / 57, "ref": 7 / 57}
+
+
+def charge_record(path, errors, vdd=3.3, offset=0.3e-3, periods=19, first=4, pulses=(10, 13, 16)):
+    """integ1 record after the deck's schedule, each branch off its ratio by errors (%).
+
+    The output moves early in transfer and the pins in mid-transfer, so
+    samples taken at the wrong edge read the neighbouring period. The
+    reference plates come back 40 mV short of vcm after their pulse, which
+    the swing must include.
+    """
+    gain = {name: ratio * (1 + errors.get(name, 0.0) / 100) for name, ratio in CHARGE_RATIOS.items()}
+    x_in, x_b, x_ref, held = (np.zeros(periods) for _ in range(4))
+    for signal, n, height in zip((x_in, x_b, x_ref), pulses, (0.8, 0.8, -vdd)):
+        if n is not None:
+            signal[n] = height
+    if pulses[2] is not None:
+        held[pulses[2]] = 0.04
+    y = np.zeros(periods)
+    y[first] = 2e-3
+    for n in range(first + 1, periods):
+        y[n] = (offset + (1 - gain["damp"]) * y[n - 1] + gain["input"] * x_in[n]
+                + gain["b"] * x_b[n] + gain["ref"] * (x_ref[n] - held[n]))
+
+    time = np.arange(0, periods * 1e-6, 5e-9)
+    period = np.minimum((time * 1e6).astype(int), periods - 1)
+    phase = time * 1e6 - period
+    settle = np.clip((phase - 0.52) / 0.08, 0, 1)
+    output = np.where(period > 0, y[period - 1], 0) * (1 - settle) + y[period] * settle
+    pin = np.minimum(period + (phase >= 0.75), periods - 1)
+    plates = 5e-3 + np.where((phase > 0.03) & (phase < 0.5), x_ref[period], 0) + np.where(phase > 0.52, held[period], 0)
+    write_rows(path, time, [output, x_in[pin], x_b[pin], plates])
+
+
+def test_charge_known_answer(tmp_path):
+    errors = {"input": 0.12, "damp": -0.08, "b": 0.31, "ref": -0.22}
+    charge_record(tmp_path / "charge.txt", errors)
+    result = charge_post.figures(tmp_path / "charge.txt", 4)
+    for name, value in errors.items():
+        assert result[f"{name}_error_pct"] == pytest.approx(value, abs=1e-5)
+    assert result["gain_error_pct"] == pytest.approx(0.31, abs=1e-5)
+    assert result["fit_residual_uv"] < 1e-3
+
+
+@pytest.mark.parametrize("errors, worst", [
+    ({"input": 0.3, "ref": -0.4}, -0.4),
+    ({"input": -0.4, "ref": 0.3}, -0.4),
+    ({"damp": 0.45, "b": -0.2}, 0.45),
+    ({"damp": -0.2, "b": 0.45}, 0.45),
+])
+def test_charge_worst_branch_either_order(tmp_path, errors, worst):
+    charge_record(tmp_path / "charge.txt", errors)
+    assert charge_post.figures(tmp_path / "charge.txt", 4)["gain_error_pct"] == pytest.approx(worst, abs=1e-5)
+
+
+def test_charge_factor_two_and_sign(tmp_path):
+    charge_record(tmp_path / "charge.txt", {"input": 100.0, "b": -200.0, "damp": -50.0})
+    result = charge_post.figures(tmp_path / "charge.txt", 4)
+    assert result["input_error_pct"] == pytest.approx(100.0, abs=1e-5)
+    assert result["b_error_pct"] == pytest.approx(-200.0, abs=1e-5)
+    assert result["damp_error_pct"] == pytest.approx(-50.0, abs=1e-5)
+    assert result["ref_error_pct"] == pytest.approx(0.0, abs=1e-5)
+    assert result["gain_error_pct"] == pytest.approx(-200.0, abs=1e-5)
+
+
+def test_charge_reference_swing_follows_vdd(tmp_path):
+    # the ideal reference charge is a ratio of the plate swing, so 2.7 V reads as 3.3 V does
+    charge_record(tmp_path / "charge.txt", {"ref": 0.25}, vdd=2.7)
+    assert charge_post.figures(tmp_path / "charge.txt", 4)["ref_error_pct"] == pytest.approx(0.25, abs=1e-5)
+
+
+def test_charge_refuses_missing_pulse_and_short_record(tmp_path):
+    charge_record(tmp_path / "charge.txt", {}, pulses=(10, 13, None))
+    with pytest.raises(ms.MeasureError, match="no pulse on the ref branch"):
+        charge_post.figures(tmp_path / "charge.txt", 4)
+    charge_record(tmp_path / "charge.txt", {})
+    with pytest.raises(ms.MeasureError, match="too few"):
+        charge_post.figures(tmp_path / "charge.txt", 11)
+
+
+def test_charge_refuses_record_off_the_recursion(tmp_path):
+    charge_record(tmp_path / "charge.txt", {})
+    lines = (tmp_path / "charge.txt").read_text().splitlines()
+    for k in range(len(lines) // 2, len(lines)):
+        fields = lines[k].split()
+        fields[1] = f"{float(fields[1]) + 0.05:.9e}"
+        lines[k] = " ".join(fields)
+    (tmp_path / "charge.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(ms.MeasureError, match="residual"):
+        charge_post.figures(tmp_path / "charge.txt", 4)
+
+
+def test_charge_missing_and_garbled(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert charge_post.main([]) == 1
+    charge_record(tmp_path / "charge.txt", {})
+    assert charge_post.main([]) == 0
+    lines = (tmp_path / "charge.txt").read_text().splitlines()
+    lines[900] = "9.0e-6 garbled"
+    (tmp_path / "charge.txt").write_text("\n".join(lines))
+    assert charge_post.main([]) == 1

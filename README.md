@@ -77,8 +77,9 @@ signoff/pending. `make response-long` and `make offset-long` run the long record
 CI records were checked against (doc/runtime.rst). `make crossings` runs every block bench at the
 crossings (doc/crossings.rst).
 
-Every whole-filter deck takes one solver setting from benches/harness.inc (gear, reltol 2e-3,
-trtol 3, a 20 ns step limit). It holds because the circuit has no transition that regenerates
+Every whole-filter deck, and the integ1 charge bench, takes one solver setting from
+benches/solver.inc (gear, reltol 2e-3, trtol 3, a 20 ns step limit), which benches/harness.inc
+includes. It holds because the circuit has no transition that regenerates
 faster than the solver can follow: the clock generator's delay line has no ramp into a squaring
 stage, the bootstrapped switch charges its gate through a fixed boot voltage and its lift node
 follows the bottom plate from the edge, and the shifters' assist is soft. The failure record

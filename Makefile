@@ -7,10 +7,11 @@ LONG    := sweeps/tapir_ladder_long.toml
 CROSS   := sweeps/tapir_ladder_crossings.toml
 DRAWN   := signoff/integ1.toml
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 GENERATED := design/ladder.toml design/capset.json spice/integ*_caps.spice spice/single/integ*_caps.spice
 
-.PHONY: all caps regenerate layout response response-long offset-long tone-100k crossings test pytest signoff clean
+.PHONY: all caps regenerate layout layout-png response response-long offset-long tone-100k crossings test pytest signoff clean
 
 all: caps layout
 
@@ -34,6 +35,10 @@ layout:
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
 	    ../../layout/integ1.tcl < /dev/null > magic.log 2>&1
 	grep -q '^integ1: ' build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
+
+# the layout picture of doc/layout.rst, from the last make layout
+layout-png:
+	$(PYTHON_EXE) tools/layout_png.py build/layout/integ1.gds doc/figures/integ1_layout.png --width 400
 
 # ------------------------------------------------------------------------------
 # Main job: the whole filter's response at the typical corner

@@ -20,7 +20,7 @@ rinn vcm vinn 1k
 * ------------------------------------------------------------------------------
 vrst  rstx 0 pwl(0 0 {tsup} {vddd} 2u {vddd} 2.002u 0 12u 0 12.002u {vddd} 14u {vddd} 14.002u 0
 + 24u 0 24.002u {vddd} 26u {vddd} 26.002u 0 36u 0 36.002u {vddd} 38u {vddd} 38.002u 0)
-vten  tenx 0 pwl(0 0 {tsup} {vddd})
+vten  tenx 0 pwl(0 0 {tsup/4} {vddd})
 vts0  ts0x 0 pwl(0 0 12u 0 12.002u {vddd} 24u {vddd} 24.002u 0 36u 0 36.002u {vddd})
 vts1  ts1x 0 pwl(0 0 24u 0 24.002u {vddd})
 vtst  tstx 0 pwl(0 0 9u 0 9.002u {vddd} 10u {vddd} 10.002u 0

@@ -104,10 +104,10 @@ test or run exists and passes now.
      - Windows cut to what the slowest pole needs; faults aim at short
        benches; a CI table of runs, periods and seconds per period is kept.
      - the run-time record
-     - every whole-filter run ends; the last CI took 353 core-minutes of
-       whole-filter runs and 49 minutes on 8 cores; the 12 us slice costs
-       7.13 s a period against 5 on the machine of that CI (pending,
-       runtime_budget)
+     - the last CI took 352 core-minutes of whole-filter runs and 51
+       minutes on 8 cores, with integ1 extracted; one selftest run stopped
+       there and ends after its deck's fix; the 12 us slice costs 7.13 s a
+       period against 5 on the machine of that CI (pending, runtime_budget)
    * - R8
      - A 64 dBc spur is 0.25 mV a side, below the error that default ngspice
        tolerances allow on the integrator nodes.
@@ -163,16 +163,21 @@ test or run exists and passes now.
      - A short script of the project's own measures LU.b and the
        wide-metal spacings on the drawn integ1, with one violating and one
        clean layout as its tests.
-     - not built yet (pending, with the layout)
-     - not built
+     - not built: signoff's DRC runs the kit's deck, which holds both rules,
+       and the project writes no copy of a check that signoff makes
+     - not built (pending as kit_rule_script); the kit's deck finds no
+       marker on the drawn integ1 (signoff run signoff/integ1.toml)
    * - S4
      - No configuration judges the extracted integ1, so 3 fF of routing across
        a 100 fF branch (3%) passes unseen.
      - medium
      - An integ1 configuration of kind analog measures each branch's charge
        gain and the settling on the extracted netlist at every corner.
-     - not built yet (pending, with the layout)
-     - not built
+     - signoff/integ1.toml, the charge bench on the extracted integ1 at
+       every corner (branch_gain)
+     - met: +0.148 to +0.198% (signoff run signoff/integ1.toml); read at
+       0.70 instead of 0.99 us into the period, the tt figures move by under
+       0.01%, so the branches have settled (doc/layout.rst)
 
 3. Review of the clock generator and the test mux
 =================================================

@@ -229,6 +229,15 @@ the nodes that moved most in the last accepted step.
   up 0.59 V in 0.4 ns, sonb down 0.41 V). The present deck ramps reset as
   normal.inc does and has no such comb, and it ends at the four corners with
   20 and 40 ns limits (8 runs).
+- The test-enable shifter at power-up in the selftest deck. In the first CI
+  with the extracted integ1, tt sample 1 stopped at 1.094 us, with the test
+  mux's lvlshift (xdut.xmux.xlsen) flipping: its x up 0.11 V and xb down
+  0.10 V in the last accepted 1.6 ns step. The deck ramped test_en over the
+  whole 2 us supply start, so it crossed the shifter's threshold while vdd
+  was still rising, which the comb does not cover. test_en now rises with
+  vddd in the first 0.5 us, as supplies.inc intends for every shifter input,
+  and the deck ends at the four corners and the three samples with 20 and
+  40 ns limits.
 
 The settings tried on a 12 us slice of the response deck (the typical-corner
 figures are iterations a period over 4 to 12 us) are listed below. All but
@@ -375,3 +384,59 @@ where a row covers it.
 - clkgen: its shifter and the lvlshift cell flip with vddd down to 0.9 V at
   ss, -40 C and 3.6 V; at 0.8 V the lvlshift bench's operating point fails,
   and which cell causes that was not found. 1.08 V is the specified minimum.
+
+5. Layout of integ1
+===================
+
+5.1 Guard rings and small pads
+------------------------------
+
+The first pass through the kit's DRC deck had over 4,500 markers. The
+generators' guard rings sit at the thin-oxide spacing, so the ring's implant
+came within 0.4 um of every thick-oxide gate (pSD.i1 and pSD.j1, 144 and 94
+markers). The rings now sit 0.85 um out. Vias drawn at the
+0.26 um minimum left Metal2 to Metal4 short of their 0.05 um end enclosure
+(M2.c1 to V3.c1), and the lone metal of each via stack was under the
+Metal3 and Metal4 minimum area. Vias are now 0.34 um and stacks 0.40 um.
+A bulk pad 0.26 um tall under a 0.34 um via left a 0.1 um Metal1 notch
+against the guard ring (M1.b), and the 0.3 um wide devices' drain and source
+strips were under the Metal1 minimum area (M1.d). The pad is 0.4 um tall and
+each strip gets a Metal1 patch.
+
+5.2 Fingers that the generator does not label
+---------------------------------------------
+
+The first LVS found 4 NMOS and 5 PMOS devices too many. The generator labels
+the drain and source strips D0, S1, D2 and so on, but leaves the last strip
+of a device with an even finger count unlabelled, so those strips had no
+strap and their fingers were not in parallel. The script now takes the
+strips from the diffusion contacts and counts them from the left.
+
+5.3 Branch lines under the top-plate strip
+------------------------------------------
+
+The first common-centroid array mixed the four branches of each side within
+a column and took every unit's bottom plate to a Metal4 line of its branch
+under the column. It was clean and matched, but the charge bench read the
+damping branch 2.8% and branch b 2.1% high at tt. Each line crossed every
+gap between plates under the column's TopMetal1 strip, so the branches
+gained 0.9 to 1.4 fF a unit from their top plate against 0.7 fF for the
+integrating capacitor. Each branch now fills half a column, its plates are
+joined on Metal5, and it leaves through one short line under the end row
+(0.63 to 0.70 fF a unit for every group).
+
+5.4 Summing nodes loaded unequally
+----------------------------------
+
+With the array mended the damping branch still read 0.9% high and the
+charge fit left 180 uV, against 2 uV on the schematic. Taking the
+couplings between the summing nodes and the quiet nets out of the
+extracted netlist one group at a time brought the damping error to 0.02%.
+The row packing had put the rp switches in two rows and the rn switches in
+one, and the gp and gn reset switches in different rows, so rp had 142 fF to
+the quiet nets against 90 fF for rn, and gp 223 fF against 181 fF. The
+difference takes charge from the offset between the amplifier's input
+common mode and vcm at every transfer. The summing-node switches and the
+input pair now keep their p and n halves in one row, and the two halves'
+tracks share one span: 98.6 and 95.6 fF, 192.4 and 192.1 fF. The charge bench
+then read 0.15 to 0.20% at the four corners.

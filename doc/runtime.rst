@@ -232,13 +232,17 @@ runs with the 2 ns comb gave 80.61 dBc and 82.11 against 81.98 dBc.
 4. CI table
 ===========
 
-The last CI ran every whole-filter deck at its corners and locked samples
-with the setting of benches/harness.inc, on 8 cores of this record's
-machine, and every run ended. The table below lists each run, the clock
-periods it simulated and its seconds of one core (ngspice's elapsed time;
-for selftest and startup, whose decks print no statistics, the time between
-the deck's and the log's last writes). Every core was busy, so a period
-costs more here than in section 1.
+The last CI (commit cd46fee) ran every whole-filter deck at its corners and
+locked samples with the setting of benches/solver.inc and with integ1
+extracted from its layout, on 8 cores of this record's machine. Every run
+ended except the selftest deck under tt sample 1, which stopped at 1.094 us
+as the test-enable shifter flipped during power-up (doc/failures.rst,
+section 3.3). After the deck's fix that deck ran at the four corners and
+the three samples with 20 and 40 ns limits. The table below lists each CI
+run, the clock periods it simulated and its seconds of one core (ngspice's
+elapsed time; for selftest and startup, whose decks print no statistics,
+the time between the deck's and the log's last writes). Every core was
+busy, so a period costs more here than in section 1.
 
 .. list-table::
    :header-rows: 1
@@ -251,174 +255,175 @@ costs more here than in section 1.
    * - response
      - ff_hot
      - 61
-     - 524
-     - 8.60
+     - 435
+     - 7.13
    * - response
      - ss_cold
      - 61
-     - 397
-     - 6.50
+     - 443
+     - 7.26
    * - response
      - ss_hot
      - 61
-     - 402
-     - 6.59
+     - 423
+     - 6.93
    * - response
      - tt
      - 61
-     - 417
-     - 6.83
+     - 437
+     - 7.16
    * - response
      - tt_sample_1
      - 61
-     - 398
-     - 6.53
+     - 441
+     - 7.23
    * - response
      - tt_sample_2
      - 61
-     - 414
-     - 6.79
+     - 449
+     - 7.35
    * - response
      - tt_sample_3
      - 61
-     - 401
-     - 6.57
+     - 443
+     - 7.25
    * - response
      - tt_sample_4
      - 61
-     - 407
-     - 6.68
+     - 453
+     - 7.43
    * - response
      - tt_sample_5
      - 61
-     - 389
-     - 6.37
-   * - sfdr
-     - ff_hot
-     - 246
-     - 2,024
-     - 8.23
-   * - sfdr
-     - ss_cold
-     - 246
-     - 1,653
-     - 6.72
-   * - sfdr
-     - ss_hot
-     - 246
-     - 1,521
-     - 6.18
-   * - sfdr
-     - tt
-     - 246
-     - 1,731
-     - 7.04
-   * - sfdr
-     - tt_sample_1
-     - 246
-     - 1,608
-     - 6.54
-   * - sfdr
-     - tt_sample_2
-     - 246
-     - 1,677
-     - 6.82
-   * - sfdr
-     - tt_sample_3
-     - 246
-     - 1,636
-     - 6.65
-   * - offset
-     - tt_sample_1
-     - 58
-     - 338
-     - 5.83
-   * - offset
-     - tt_sample_2
-     - 58
-     - 368
-     - 6.34
-   * - offset
-     - tt_sample_3
-     - 58
-     - 335
-     - 5.78
-   * - offset
-     - tt_sample_4
-     - 58
-     - 373
-     - 6.43
-   * - offset
-     - tt_sample_5
-     - 58
-     - 375
+     - 395
      - 6.47
+   * - sfdr
+     - ff_hot
+     - 246
+     - 1,632
+     - 6.63
+   * - sfdr
+     - ss_cold
+     - 246
+     - 1,702
+     - 6.92
+   * - sfdr
+     - ss_hot
+     - 246
+     - 1,581
+     - 6.43
+   * - sfdr
+     - tt
+     - 246
+     - 1,696
+     - 6.90
+   * - sfdr
+     - tt_sample_1
+     - 246
+     - 1,661
+     - 6.75
+   * - sfdr
+     - tt_sample_2
+     - 246
+     - 1,714
+     - 6.97
+   * - sfdr
+     - tt_sample_3
+     - 246
+     - 1,710
+     - 6.95
+   * - offset
+     - tt_sample_1
+     - 58
+     - 403
+     - 6.94
+   * - offset
+     - tt_sample_2
+     - 58
+     - 385
+     - 6.64
+   * - offset
+     - tt_sample_3
+     - 58
+     - 377
+     - 6.50
+   * - offset
+     - tt_sample_4
+     - 58
+     - 380
+     - 6.55
+   * - offset
+     - tt_sample_5
+     - 58
+     - 323
+     - 5.57
    * - selftest
      - ff_hot
      - 48
-     - 378
-     - 7.88
+     - 349
+     - 7.26
    * - selftest
      - ss_cold
      - 48
-     - 260
-     - 5.43
+     - 329
+     - 6.85
    * - selftest
      - ss_hot
      - 48
-     - 259
-     - 5.39
+     - 271
+     - 5.64
    * - selftest
      - tt
      - 48
-     - 298
-     - 6.21
+     - 277
+     - 5.77
    * - selftest
      - tt_sample_1
      - 48
-     - 270
-     - 5.62
+     - stopped at 1.094 us
+     -
    * - selftest
      - tt_sample_2
      - 48
-     - 279
-     - 5.82
+     - 251
+     - 5.23
    * - selftest
      - tt_sample_3
      - 48
-     - 265
-     - 5.52
+     - 249
+     - 5.19
    * - startup
      - ff_hot
      - 60
-     - 462
-     - 7.70
+     - 423
+     - 7.05
    * - startup
      - ss_cold
      - 60
-     - 399
-     - 6.65
+     - 447
+     - 7.45
    * - startup
      - ss_hot
      - 60
-     - 372
-     - 6.20
+     - 419
+     - 6.98
    * - startup
      - tt
      - 60
-     - 420
-     - 7.00
+     - 442
+     - 7.37
    * - idd
      - tt
      - 20
-     - 123
-     - 6.15
+     - 155
+     - 7.74
 
-The whole-filter runs took 21,174 s, 353 core-minutes, against the 200
-aimed at; sfdr alone is 198 of them. The CI before it, on the earlier
-machine with the 2 ns comb, took 283 core-minutes for the same runs. The
-whole CI took 49 minutes on 8 cores, within the 90 allowed. runtime_budget
-stays in signoff/pending with these figures.
+The whole-filter runs took 21,108 s, 352 core-minutes, against the 200
+aimed at, with the stopped run at 14 s; sfdr alone is 195 of them. The CI
+before, with integ1 as a schematic, took 353 core-minutes for the same runs,
+so the extracted integ1 costs no measurable time. The whole CI took 51
+minutes on 8 cores, within the 90 allowed. runtime_budget stays in
+signoff/pending with these figures.
 
 5. Step limit doubled
 =====================

@@ -4,7 +4,8 @@ tapir-ladder is the anti-alias filter in front of a microcontroller's ADC: a ful
 fourth-order switched-capacitor Butterworth low-pass ladder with a 20 kHz corner, clocked at
 1 MHz, on IHP SG13G2 (sg13_hv MOS devices and cap_cmim capacitors). It runs from 2.7 to 3.6 V
 over -40 to 125 C. Its capacitors are sized by noise-optimal capacitance assignment, with each
-integrator's own unit capacitor.
+integrator's own unit capacitor. The first integrator is drawn, with a common-centroid cap_cmim
+array, and the whole filter is simulated with its extracted netlist (doc/layout.rst).
 
 ```
                 +---------+   +--------+   +--------+   +--------+   +--------+
@@ -22,46 +23,58 @@ integrator's own unit capacitor.
 
 ## Results
 
-The table below gives every figure measured so far, from the last CI run (`signoff run
-signoff/tapir_ladder.toml`, through `make test`). Every figure comes from the schematic on
-transistors (spice/), the whole filter unless the row names a block; no layout is drawn and no
-model is built yet. The corners are those of the specification (tt 3.3 V 27 C, ss_hot 2.7 V
-125 C, ss_cold 2.7 V -40 C, ff_hot 3.6 V 125 C); mismatch is the locked samples at tt. Rows
-still open are in signoff/pending.
+The table below gives every figure measured so far. The whole-filter rows come from the CI run of
+commit cd46fee (`signoff run signoff/tapir_ladder.toml`, through `make test`), in which every
+transient ran with integ1 extracted from its layout and integ2 to integ4 as schematics; the
+self-test rows come from `signoff sim signoff/tapir_ladder.toml selftest` at the four corners and
+the three samples after the deck's test-enable fix (doc/failures.rst, section 3.3). The source
+column says what each figure was simulated on: "whole, integ1 extracted" is that mix, "whole,
+schematic" the noise and stability benches, which open each integrator's schematic, "block" a
+block's schematic alone, and "integ1 extracted" the drawn integrator alone (`signoff run
+signoff/integ1.toml`). No model is built yet. The corners are those of the specification (tt
+3.3 V 27 C, ss_hot 2.7 V 125 C, ss_cold 2.7 V -40 C, ff_hot 3.6 V 125 C); mismatch is the locked
+samples at tt. Rows still open are in signoff/pending.
 
-| figure | limit | tt | ss_hot | ss_cold | ff_hot | mismatch at tt |
-|---|---|---|---|---|---|---|
-| passband gain at 1 kHz (dB) | -0.5 to 0.5 | -0.042 | -0.042 | -0.042 | -0.043 | |
-| f3db (kHz) | 19.4 to 20.6 | 20.079 | 20.079 | 20.086 | 20.079 | 20.065 to 20.079 (5 samples) |
-| attenuation at 100 kHz (dB) | 45 or more | 53.99 | 53.99 | 53.99 | 53.98 | |
-| SFDR, 10 kHz at 1.6 Vppd (dB) | 64 or more | 81.90 | 81.96 | 81.88 | 81.88 | 81.52 to 82.20 (3 samples) |
-| output noise 20 Hz to 20 kHz (uVrms) | 300 or less | 172.8 | 191.0 | 144.6 | 210.5 | |
-| supply current, vdd and vddd (uA) | 560 or less | 315.6 | | | | |
-| start-up to 50 mV of vcm (us) | 50 or less | 11.25 | 11.25 | 11.25 | 11.25 | |
-| self-test step against the ladder equations (%) | -5 to 5 | -0.066 to -0.047 | -0.066 to -0.048 | -0.054 to -0.048 | -0.058 to -0.044 | -0.47 to 0.74 (3 samples) |
-| OTA loop phase margin (deg) | 60 or more | 70.8 | 72.2 | 70.7 | 71.3 | |
-| CMFB loop phase margin (deg) | 45 or more | 69.8 | 68.7 | 68.9 | 70.2 | |
-| output offset, no trim (mV) | stretch | | | | | sigma 8.74 (5 samples) |
-| noise advantage of the assigned set (dB) | 3 or more (stretch) | 0.23 | 0.23 | 0.23 | 0.23 | |
-| self-test output common mode at injection (mV) | -50 to 50 | 4.2 | -1.2 | 7.2 | -0.8 | |
-| clkgen non-overlap / advance (ns), block, both ends of vdd | 10 / 5 or more | 16.6 / 13.5 | 21.7 / 17.6 | 12.5 / 10.7 | 19.7 / 15.9 | |
-| bootsw margin to vdd (mV), block | 0 or more | -10.0 (missed) | -10.4 (missed) | -10.8 (missed) | -11.1 (missed) | |
-| bootsw on-resistance / flatness, block | 2000 ohm / 5 % | 422 / 3.2 | | | | |
-| OTA open-loop gain (dB), block | 66 or more | 78.9 | | | | |
-| test mux leakage (nA), block | 1 or less | 0.00006 | 0.027 | 0.000003 | 0.060 | |
+| figure | limit | source | tt | ss_hot | ss_cold | ff_hot | mismatch at tt |
+|---|---|---|---|---|---|---|---|
+| passband gain at 1 kHz (dB) | -0.5 to 0.5 | whole, integ1 extracted | -0.053 | -0.061 | -0.059 | -0.052 | |
+| f3db (kHz) | 19.4 to 20.6 | whole, integ1 extracted | 20.086 | 20.087 | 20.088 | 20.082 | 20.079 to 20.099 (5 samples) |
+| attenuation at 100 kHz (dB) | 45 or more | whole, integ1 extracted | 53.99 | 53.97 | 53.98 | 53.99 | |
+| SFDR, 10 kHz at 1.6 Vppd (dB) | 64 or more | whole, integ1 extracted | 81.43 | 82.03 | 81.82 | 82.97 | 81.26 to 81.68 (3 samples) |
+| output noise 20 Hz to 20 kHz (uVrms) | 300 or less | whole, schematic | 172.8 | 191.0 | 144.6 | 210.5 | |
+| supply current, vdd and vddd (uA) | 560 or less | whole, integ1 extracted | 325.6 | | | | |
+| start-up to 50 mV of vcm (us) | 50 or less | whole, integ1 extracted | 11.75 | 11.75 | 11.75 | 12.75 | |
+| self-test step against the ladder equations (%) | -5 to 5 | whole, integ1 extracted | -0.065 to 0.073 | -0.063 to 0.053 | -0.062 to 0.054 | -0.062 to 0.091 | -0.61 to 0.44 (3 samples) |
+| OTA loop phase margin (deg) | 60 or more | whole, schematic | 70.8 | 72.2 | 70.7 | 71.3 | |
+| CMFB loop phase margin (deg) | 45 or more | whole, schematic | 69.8 | 68.7 | 68.9 | 70.2 | |
+| output offset, no trim (mV) | stretch | whole, integ1 extracted | | | | | sigma 6.57 (5 samples) |
+| noise advantage of the assigned set (dB) | 3 or more (stretch) | whole, schematic | 0.23 | 0.23 | 0.23 | 0.23 | |
+| self-test output common mode at injection (mV) | -50 to 50 | whole, integ1 extracted | 4.7 | 0.3 | 7.4 | 0.7 | |
+| integ1 branch charge gain against its unit counts (%) | -0.5 to 0.5 | integ1 extracted | 0.172 | 0.148 | 0.149 | 0.198 | |
+| integ1 area (um2) | about 20,000 (budget) | integ1 layout | 60,702 (missed) | | | | |
+| clkgen non-overlap / advance (ns), both ends of vdd | 10 / 5 or more | block | 16.6 / 13.5 | 21.7 / 17.6 | 12.5 / 10.7 | 19.7 / 15.9 | |
+| bootsw margin to vdd (mV) | 0 or more | block | -10.0 (missed) | -10.4 (missed) | -10.8 (missed) | -11.1 (missed) | |
+| bootsw on-resistance / flatness | 2000 ohm / 5 % | block | 422 / 3.2 | | | | |
+| OTA open-loop gain (dB) | 66 or more | block | 78.9 | | | | |
+| test mux leakage (nA) | 1 or less | block | 0.00006 | 0.027 | 0.000003 | 0.060 | |
+
+integ1's layout is clean in the kit's DRC deck and matches its schematic in LVS, and its planted
+fault (one letter of the capacitor map) is caught by LVS (doc/layout.rst).
 
 The capacitor set itself is judged on the ladder's z-domain equations (`python3
 tools/capassign.py assign design/ladder.toml`, run by `make test`): the rounded set puts f3db at
 20.09 kHz (+0.45%), its sampled kT/C noise is 188 uVrms against 194 uVrms for a single-unit set of
 the same total, a 0.26 dB advantage.
 
-Two figures miss: the bootstrap's margin to vdd (clock feedthrough takes one device 10 mV over
-vdd) and the noise advantage, a stretch row that this ladder's spread cannot reach
-(doc/design_review.rst, R10). Every whole-filter run ends at every corner and sample with the
-setting of benches/harness.inc, and again with its step limit doubled; the run-time record
-(doc/runtime.rst) lists each run and its cost, which is still over the budget. Every block bench
-also ran once at the crossings of supply, temperature and passive corners that the locked corners
-leave out (`make crossings`, doc/crossings.rst), where only the bootstrap's margin misses.
+Three figures miss: the bootstrap's margin to vdd (clock feedthrough takes one device 10 mV over
+vdd), integ1's area (its straps take more than half of it, doc/layout.rst) and the noise
+advantage, a stretch row that this ladder's spread cannot reach (doc/design_review.rst, R10).
+Every whole-filter run ends at every corner and sample with the setting of benches/solver.inc.
+The runs with its step limit doubled were made with integ1 as a schematic; with the extracted
+integ1 only the self-test deck was run again that way. The run-time record (doc/runtime.rst)
+lists each run and its cost, which is still over the budget. Every block bench also ran once at
+the crossings of supply, temperature and passive corners that the locked corners leave out
+(`make crossings`, doc/crossings.rst), where only the bootstrap's margin misses.
 
 ## Commands
 
@@ -70,10 +83,11 @@ On a fresh machine with the tools below:
 | command | what it does |
 |---|---|
 | `make response` | the main job: the whole filter on transistors at the typical corner, a step response identified into gain, f3db and attenuation (about 7 minutes of one core) |
-| `make test` | the tests: regenerates the capacitor arrays and compares them, runs pytest, then `signoff run` on every configuration in signoff/ |
+| `make test` | the tests: regenerates the capacitor arrays and compares them, draws integ1, runs pytest, then `signoff run` on every configuration in signoff/ |
 
 `.ci/run` installs the Python packages it needs, runs `make test`'s steps and prints
-signoff/pending. `make response-long` and `make offset-long` run the long records that the short
+signoff/pending. `make layout` alone draws integ1 into build/layout (a few seconds), and
+`make layout-png` redraws its picture in doc/figures. `make response-long` and `make offset-long` run the long records that the short
 CI records were checked against (doc/runtime.rst). `make crossings` runs every block bench at the
 crossings (doc/crossings.rst).
 
@@ -87,8 +101,10 @@ follows the bottom plate from the edge, and the shifters' assist is soft. The fa
 
 ## Tools
 
-The project needs ngspice (45), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with numpy and
-pytest, GNU make, and `signoff`, the project's sign-off tool. `signoff run` ends with one verdict
+The project needs ngspice (45), the IHP SG13G2 kit under `$PDK_ROOT`, Magic (8.3) with the kit's
+device generators, netgen and KLayout (signoff runs them for DRC, LVS and extraction, and the
+layout picture uses KLayout's Python module), Python 3.11 with numpy and pytest, GNU make, and
+`signoff`, the project's sign-off tool. `signoff run` ends with one verdict
 line. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on
 the pending list, signoff/pending.
 
@@ -97,10 +113,11 @@ the pending list, signoff/pending.
 | path | contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block, and the generated capacitor arrays (integN_caps.spice; spice/single/ holds the single-unit set) |
+| layout/ | integ1.tcl, the Magic script that draws integ1 from the kit's generators |
 | benches/ | ngspice decks, their shared surroundings and the post scripts that turn waveforms into figures |
-| tools/ | ladder.py (the ladder's z-domain equations), capassign.py (capacitance assignment), capwrite.py (array writer), measure.py (measurement code) |
+| tools/ | ladder.py (the ladder's z-domain equations), capassign.py (capacitance assignment), capwrite.py (array writer), measure.py (measurement code), drawnview.py (a drawn block's schematic without estimated loads, and its flat device list), layout_png.py (layout picture) |
 | design/ | ladder.toml (ratios) and capset.json (assignment), both written by tools/capassign.py |
-| signoff/ | the locked limits, the project's configuration and the pending list |
+| signoff/ | the locked limits, the project's two configurations (the whole filter, and the drawn integ1 alone) and the pending list |
 | tests/ | pytest tests, their input cases, and planted faults |
 | sweeps/ | the long-record configuration behind make response-long and make offset-long, and the crossings behind make crossings |
-| doc/ | design review, design failures, run-time record, crossings record |
+| doc/ | design review, design failures, run-time record, crossings record, integ1 layout record and its picture |

@@ -37,25 +37,25 @@ layout:
 	grep -q '^integ1: ' build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
 
 # the layout picture of doc/layout.rst, from the last make layout
-layout-png:
+layout-png: layout
 	$(PYTHON_EXE) tools/layout_png.py build/layout/integ1.gds doc/figures/integ1_layout.png --width 400
 
 # ------------------------------------------------------------------------------
 # Main job: the whole filter's response at the typical corner
 # ------------------------------------------------------------------------------
-response:
+response: layout
 	signoff sim $(CONFIG) response --corner tt --samples 0
 
 # ------------------------------------------------------------------------------
 # Long records against the CI windows; record their figures in doc/runtime.rst
 # ------------------------------------------------------------------------------
-response-long:
+response-long: layout
 	signoff sim $(LONG) response --corner tt --samples 0 --at tstop=142u
 
-offset-long:
+offset-long: layout
 	signoff sim $(LONG) offset --corner tt --samples 2 --at tstop=116u
 
-tone-100k:
+tone-100k: layout
 	signoff sim $(LONG) tone --corner ff_hot --samples 2 --at fin=100k
 
 # ------------------------------------------------------------------------------
@@ -64,7 +64,7 @@ tone-100k:
 CROSSINGS := ss_cold,ff_hot_low,ss_cold_high,ff_cold,tt_bcs,tt_wcs,ss_hot_bcs,ff_hot_wcs
 BLOCKS    := lvlshift stress bootsw_ron ota_ac testmux stability
 
-crossings:
+crossings: layout
 	signoff sim $(CROSS) $(BLOCKS) --corner $(CROSSINGS) -j 1
 
 # ------------------------------------------------------------------------------

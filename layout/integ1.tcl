@@ -510,14 +510,11 @@ foreach channel $channels {
     }
 }
 set spines [dict create]
-set slot 2
-foreach net [concat [lrange $quiet 0 4] $sensitive [lrange $quiet 5 end]] {
-    if {[lsearch -exact $sensitive $net] >= 0} {
-        set slot [expr {[lsearch -exact $sensitive $net] * 2 + 3}]
-        dict set spines $net [expr {-$slot * 2 * $spine}]
-    } else {
-        dict set spines $net [expr {-([lsearch -exact $quiet $net] * 2 + 2) * 2 * $spine}]
-    }
+foreach net $quiet {
+    dict set spines $net [expr {-([lsearch -exact $quiet $net] * 2 + 2) * 2 * $spine}]
+}
+foreach net $sensitive {
+    dict set spines $net [expr {-([lsearch -exact $sensitive $net] * 2 + 3) * 2 * $spine}]
 }
 set slot 30
 dict for {net n} $count {

@@ -66,6 +66,10 @@ def read_subckts(folder):
     return subckts
 
 
+def ports(header):
+    return [w for w in header.split()[2:] if "=" not in w]
+
+
 def instance_model(line):
     words = [w for w in line.split() if "=" not in w]
     return words[-1]
@@ -92,7 +96,7 @@ def drawn_view(top, subckts):
                 if model not in subckts:
                     raise InputError(f"{name}: no subcircuit {model}")
                 stack.append(model)
-            elif line[0].lower() not in "c":
+            elif line[0].lower() != "c":
                 raise InputError(f"{name}: element kept out of a drawn view: {line}")
     renamed = {name: name if name == top else name + "_drawn" for name in order}
     blocks = []
@@ -125,13 +129,13 @@ def metres(value):
 
 
 def flatten(name, subckts, nets, params, path, out):
-    header = subckts[name][0].split()
-    ports = [w for w in header[2:] if "=" not in w]
-    local = dict(w.split("=") for w in header[2:] if "=" in w)
+    header = subckts[name][0]
+    pins = ports(header)
+    local = dict(w.split("=") for w in header.split()[2:] if "=" in w)
     local.update(params)
-    if len(ports) != len(nets):
-        raise InputError(f"{path or name}: {len(nets)} nets for {len(ports)} ports")
-    mapping = dict(zip(ports, nets))
+    if len(pins) != len(nets):
+        raise InputError(f"{path or name}: {len(nets)} nets for {len(pins)} ports")
+    mapping = dict(zip(pins, nets))
 
     def net(word):
         if word in mapping:
@@ -169,8 +173,7 @@ def main(argv=None):
         blocks = drawn_view(args.top, subckts)
         devices = []
         if args.devices:
-            ports = [w for w in subckts[args.top][0].split()[2:] if "=" not in w]
-            flatten(args.top, subckts, ports, {}, "", devices)
+            flatten(args.top, subckts, ports(subckts[args.top][0]), {}, "", devices)
     except InputError as error:
         print(f"drawnview: {error}", file=sys.stderr)
         return 1

@@ -11,7 +11,7 @@ PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 GENERATED := design/ladder.toml design/capset.json spice/integ*_caps.spice spice/single/integ*_caps.spice
 
-.PHONY: all caps regenerate layout layout-png response response-long offset-long tone-100k crossings test pytest signoff clean
+.PHONY: all caps regenerate layout layout-png response response-long offset-long tone-100k crossings logic flow plots test pytest signoff clean
 
 all: caps layout
 
@@ -66,6 +66,24 @@ BLOCKS    := lvlshift stress bootsw_ron ota_ac testmux stability
 
 crossings: layout
 	signoff sim $(CROSS) $(BLOCKS) --corner $(CROSSINGS) -j 1
+
+# ------------------------------------------------------------------------------
+# Sequencer alone: its testbench and reset test, and the OpenROAD flow
+# ------------------------------------------------------------------------------
+logic:
+	$(PYTHON) benches/logic.py --dir build/logic
+
+flow:
+	$(PYTHON) benches/flow.py --dir build/flow
+
+# ------------------------------------------------------------------------------
+# Datasheet plots from the last signoff run of the whole filter
+# ------------------------------------------------------------------------------
+RUN := build/signoff/tapir_ladder/spec
+
+plots:
+	$(PYTHON) tools/plot_response.py $(RUN)/model doc/figures/response.png
+	$(PYTHON) tools/plot_selftest.py $(RUN)/selftest/tt doc/figures/selftest.png
 
 # ------------------------------------------------------------------------------
 # Tests

@@ -1,72 +1,64 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# selftest_post.py    reference-charge steps against the ladder equations
+# selftest_post.py    reference-charge steps read at the tester's strobes
 # ------------------------------------------------------------------------------
-"""Each integrator's step on the test port, less its baseline strobe, against
-the ladder equations' prediction for the same reference charge."""
+"""Each integrator's step on the test port, strobed as the tester does, less
+its baseline strobe, against the model's prediction for the same step."""
 
-import json
-import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
-import capassign  # noqa: E402
-import ladder as lz  # noqa: E402
 import measure  # noqa: E402
 
-# block start, baseline strobe and step strobe of each integrator, in us
-STROBES = {"integ1": (0, 8.45, 10.45), "integ2": (12, 20.95, 22.95),
-           "integ3": (24, 32.45, 34.45), "integ4": (36, 44.95, 46.95)}
+STAGES = ["integ1", "integ2", "integ3", "integ4"]
+STROBE_DELAY = 450e-9
 
 
-def predictions(vdd, ladder_file=ROOT / "design" / "ladder.toml", capset_file=ROOT / "design" / "capset.json"):
-    """Differential step of each stage for its reference charge, from the rounded set.
-
-    The reference branch takes its p plate to vss and its n plate to vdd, so
-    the differential charge is -Cref vdd.
-    """
-    ladder = capassign.read_ladder(ladder_file)
-    capset = json.loads(Path(capset_file).read_text())
-    counts = {n: {"integ": s["integ_units"], "branch": s["branch_units"]} for n, s in capset["stages"].items()}
-    rounded = capassign.rounded_ladder(ladder, counts)
-    out = {}
-    for name in rounded.names:
-        k_ref = next(b.ratio for b in rounded.branches if b.into == name and b.source == lz.REFERENCE)
-        samples = lz.charge_step(rounded, name, -k_ref * vdd, 2)
-        out[name] = next(s for s in samples if s != 0)
-    return out
+def rises(time, signal, threshold):
+    """Instants where a strobe rises through the threshold."""
+    above = np.asarray(signal) > threshold
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    return [float(np.interp(threshold, [signal[k], signal[k + 1]], [time[k], time[k + 1]])) for k in index]
 
 
-def errors(time, vdiff, vcm_port, vdd):
-    predicted = predictions(vdd)
+def strobes(time, base, step, vddd):
+    """Baseline and step sampling instants of the four integrators, in order."""
+    base_at, step_at = rises(time, base, vddd / 2), rises(time, step, vddd / 2)
+    if len(base_at) != len(STAGES) or len(step_at) != len(STAGES):
+        raise measure.MeasureError(f"{len(base_at)} baseline and {len(step_at)} step strobes, "
+                                   f"expected {len(STAGES)} of each")
+    for k, (before, after) in enumerate(zip(base_at, step_at)):
+        following = base_at[k + 1] if k + 1 < len(STAGES) else np.inf
+        if not before < after < following:
+            raise measure.MeasureError(f"{STAGES[k]}: strobes out of order")
+    return [t + STROBE_DELAY for t in base_at], [t + STROBE_DELAY for t in step_at]
+
+
+def errors(time, vdiff, vcm_port, base, step, sel0, sel1, predicted, vdd, vddd):
+    base_at, step_at = strobes(time, base, step, vddd)
     figures = {}
-    for k, (name, (_, before, after)) in enumerate(STROBES.items(), 1):
-        base, stepped = measure.sample(time, vdiff, [before * 1e-6, after * 1e-6])
-        measured = stepped - base
+    for k, name in enumerate(STAGES, 1):
+        before, after = base_at[k - 1], step_at[k - 1]
+        selected = [int(measure.sample(time, s, [before])[0] > vddd / 2) for s in (sel0, sel1)]
+        if selected[0] + 2 * selected[1] != k - 1:
+            raise measure.MeasureError(f"{name}: test_sel shows integ{selected[0] + 2 * selected[1] + 1}")
+        first, stepped = measure.sample(time, vdiff, [before, after])
+        measured = stepped - first
+        if name not in predicted or predicted[name] == 0:
+            raise measure.MeasureError(f"{name}: no prediction")
         if abs(measured) < 0.1 * abs(predicted[name]):
             raise measure.MeasureError(f"{name}: no step on the test port ({measured * 1e3:.2f} mV)")
         figures[f"int{k}_error_pct"] = 100 * (measured / predicted[name] - 1)
-        cm = float(measure.sample(time, vcm_port, [before * 1e-6])[0])
-        figures[f"int{k}_cm_err_mv"] = 1e3 * (cm - vdd / 2)
+        figures[f"int{k}_cm_err_mv"] = 1e3 * (float(measure.sample(time, vcm_port, [before])[0]) - vdd / 2)
         figures[f"int{k}_step_mv"] = 1e3 * measured
+        figures[f"int{k}_predicted_mv"] = 1e3 * predicted[name]
     return figures
 
 
-def figures(path):
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        raise measure.MeasureError("SIGNOFF_VDD is not set to a number")
-    time, (vdiff, vcm_port) = measure.read_wrdata(path, 2)
-    return errors(time, vdiff, vcm_port, vdd)
-
-
-def main():
-    return measure.run_post("selftest_post", figures, "selftest.txt",
-                            (measure.MeasureError, capassign.InputError))
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+def figures(path, predicted, vdd, vddd):
+    time, (vdiff, vcm_port, base, step, sel0, sel1) = measure.read_wrdata(path, 6)
+    return errors(time, vdiff, vcm_port, base, step, sel0, sel1, predicted, vdd, vddd)

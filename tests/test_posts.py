@@ -58,44 +58,84 @@ def test_startup_missing_and_garbled(tmp_path):
 # Self-test
 # ------------------------------------------------------------------------------
 
-def port_record(steps, vdd=3.3, offset=0.007):
-    """Test-port record: a baseline offset, then each predicted step times a factor."""
-    predicted = selftest_post.predictions(vdd)
-    time = np.arange(0, 48e-6, 0.05e-6)
+PREDICTED = {"integ1": -0.406, "integ2": -0.175, "integ3": -0.209, "integ4": -0.541}
+VDDD = 1.2
+
+
+def port_record(steps, vdd=3.3, offset=0.007, order=(0, 1, 2, 3)):
+    """Test port, strobes and test_sel as the sequencer gives them: blocks of
+    22 us from 4 us, baseline strobe 18 us in, step and step strobe after it,
+    the late integrators half a period later."""
+    time = np.arange(0, 94e-6, 0.01e-6)
     vdiff = np.full_like(time, offset)
-    for (name, (start, before, after)), factor in zip(selftest_post.STROBES.items(), steps):
-        block = (time >= start * 1e-6) & (time < (start + 12) * 1e-6)
-        vdiff[block & (time > (before + 0.5) * 1e-6)] += factor * predicted[name]
-    return time, vdiff, np.full_like(time, vdd / 2)
+    base = np.zeros_like(time)
+    step = np.zeros_like(time)
+    sel0, sel1 = np.zeros_like(time), np.zeros_like(time)
+    for k, factor in zip(order, steps):
+        start = (4 + 22 * k) * 1e-6
+        late = 0.5e-6 if k % 2 else 0.0
+        block = (time >= start) & (time < start + 22e-6)
+        sel0[block & (time > start + 1e-6)] = VDDD * (k & 1)
+        sel1[block & (time > start + 1e-6)] = VDDD * (k >> 1)
+        at = start + 18e-6 + late
+        base[(time >= at) & (time < at + 1e-6)] = VDDD
+        step[(time >= at + 2e-6) & (time < at + 3e-6)] = VDDD
+        vdiff[block & (time > at + 1.5e-6)] += factor * PREDICTED[f"integ{k + 1}"]
+    return time, vdiff, np.full_like(time, vdd / 2), base, step, sel0, sel1
 
 
 def test_selftest_known_answer_with_offset():
-    time, vdiff, cm = port_record([1.0, 1.0, 1.0, 1.0])
-    figures = selftest_post.errors(time, vdiff, cm, 3.3)
+    figures = selftest_post.errors(*port_record([1.0, 1.0, 1.0, 1.0]), PREDICTED, 3.3, VDDD)
     for k in range(1, 5):
         assert figures[f"int{k}_error_pct"] == pytest.approx(0.0, abs=1e-6)
         assert figures[f"int{k}_cm_err_mv"] == pytest.approx(0.0, abs=1e-6)
+        assert figures[f"int{k}_step_mv"] == pytest.approx(1e3 * PREDICTED[f"integ{k}"], abs=1e-6)
 
 
 def test_selftest_factor_two_and_sign():
-    time, vdiff, cm = port_record([2.0, 1.03, -1.0, 0.96])
-    figures = selftest_post.errors(time, vdiff, cm, 3.3)
+    figures = selftest_post.errors(*port_record([2.0, 1.03, -1.0, 0.96]), PREDICTED, 3.3, VDDD)
     assert figures["int1_error_pct"] == pytest.approx(100.0, abs=1e-6)
     assert figures["int2_error_pct"] == pytest.approx(3.0, abs=1e-6)
     assert figures["int3_error_pct"] == pytest.approx(-200.0, abs=1e-6)
     assert figures["int4_error_pct"] == pytest.approx(-4.0, abs=1e-6)
 
 
-def test_selftest_missing_step_and_inputs(tmp_path, monkeypatch):
-    time, vdiff, cm = port_record([1.0, 0.0, 1.0, 1.0])
+def test_selftest_strobe_is_read_450_ns_after_its_rise():
+    time, vdiff, cm, base, step, sel0, sel1 = port_record([1.0, 1.0, 1.0, 1.0])
+    # a glitch on the port 300 ns after each step strobe's rise is over by the read
+    for k in range(4):
+        at = (4 + 22 * k + 20 + (0.5 if k % 2 else 0.0)) * 1e-6
+        vdiff[(time > at + 0.2e-6) & (time < at + 0.3e-6)] += 0.1
+    figures = selftest_post.errors(time, vdiff, cm, base, step, sel0, sel1, PREDICTED, 3.3, VDDD)
+    assert figures["int2_error_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_selftest_wrong_selection_and_order_fail():
+    time, vdiff, cm, base, step, sel0, sel1 = port_record([1.0, 1.0, 1.0, 1.0])
+    with pytest.raises(ms.MeasureError, match="integ1: test_sel shows integ2"):
+        selftest_post.errors(time, vdiff, cm, base, step, np.full_like(sel0, VDDD), sel1,
+                             PREDICTED, 3.3, VDDD)
+    with pytest.raises(ms.MeasureError, match="strobes out of order"):
+        selftest_post.errors(time, vdiff, cm, step, base, sel0, sel1, PREDICTED, 3.3, VDDD)
+
+
+def test_selftest_missing_step_strobe_and_inputs(tmp_path):
+    time, vdiff, cm, base, step, sel0, sel1 = port_record([1.0, 0.0, 1.0, 1.0])
     with pytest.raises(ms.MeasureError, match="integ2: no step"):
-        selftest_post.errors(time, vdiff, cm, 3.3)
-    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
-    with pytest.raises(ms.MeasureError, match="SIGNOFF_VDD"):
-        selftest_post.figures(tmp_path / "selftest.txt")
-    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+        selftest_post.errors(time, vdiff, cm, base, step, sel0, sel1, PREDICTED, 3.3, VDDD)
+    short = step.copy()
+    short[time > 80e-6] = 0
+    with pytest.raises(ms.MeasureError, match="4 baseline and 3 step strobes"):
+        selftest_post.errors(time, vdiff, cm, base, short, sel0, sel1, PREDICTED, 3.3, VDDD)
+    time, vdiff, cm, base, step, sel0, sel1 = port_record([1.0, 1.0, 1.0, 1.0])
+    with pytest.raises(ms.MeasureError, match="integ3: no prediction"):
+        selftest_post.errors(time, vdiff, cm, base, step, sel0, sel1,
+                             {k: v for k, v in PREDICTED.items() if k != "integ3"}, 3.3, VDDD)
     with pytest.raises(ms.MeasureError, match="no such file"):
-        selftest_post.figures(tmp_path / "selftest.txt")
+        selftest_post.figures(tmp_path / "selftest.txt", PREDICTED, 3.3, VDDD)
+    (tmp_path / "selftest.txt").write_text("1e-6 0.1 1e-6\n")
+    with pytest.raises(ms.MeasureError, match="expected 12 fields"):
+        selftest_post.figures(tmp_path / "selftest.txt", PREDICTED, 3.3, VDDD)
 
 
 # ------------------------------------------------------------------------------

@@ -120,7 +120,7 @@ def inline(path):
 
 def compose(path, header, netlist):
     """A whole-filter deck with signoff's header and cells and its includes written out."""
-    body = inline(path).replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk")).splitlines()
+    body = inline(path).splitlines()
     return "\n".join([body[0], f".include {header}", f".include {netlist}"] + body[1:]) + "\n"
 
 

@@ -61,11 +61,12 @@ test or run exists and passes now.
        0.4 V low at ss_cold one clock later, so a falling test step drives
        a cascode into triode.
      - medium
-     - rst shorts the integrating capacitors only. The self-test waits 6 us
-       after reset before its baseline strobe.
-     - selftest prints each integrator's output common mode at injection
-     - met: -2.3 to 7.2 mV over the four integrators at the four corners;
-       the row, on integ4, is judged at every corner (CI)
+     - rst shorts the integrating capacitors only. The sequencer waits 15
+       clocks after rst falls, longer than the 12.75 us start-up at the
+       slowest corner, before its baseline strobe.
+     - selftest prints each integrator's output common mode at injection;
+       the logic bench checks the wait count
+     - @R3@
    * - R4
      - The corners never pair vddd 1.08 V with vdd 3.6 V, where a shifter
        sized for the locked corners stops clk or sticks rst.
@@ -146,8 +147,9 @@ test or run exists and passes now.
        the stage's own sampling phase. The step is one clock wide, launched
        on clk's rise for integ1 and integ3 and on its fall for integ2 and
        integ4, so it covers the whole sampling phase.
-     - selftest bench; the sequencer's rule is in its pending row
-     - bench written; sequencer not built
+     - selftest bench, driven by the sequencer; the logic bench checks the
+       launch edge of every step and strobe
+     - @S1@
    * - S2
      - Without a baseline strobe before the step, an output offset of 7 mV
        reads as a +5.2% step error at 2.7 V.
@@ -236,10 +238,11 @@ below lists the faults found, in the same form as section 2.
        -40 C, 3.6 V. It is harmless there only because rst rises in the
        same nanosecond.
      - low
-     - test_sel changes only while rst is high. The sequencer will keep that
-       rule; the self-test bench keeps its sequence for now.
-     - the sequencer's logic bench (not built)
-     - open (signoff/pending, sequencer)
+     - test_sel changes only while rst is high. The sequencer sets it one
+       clock after rst rises.
+     - the sequencer's logic bench, which checks test_sel at every half
+       clock outside rst
+     - met: logic.failures = 0 (CI)
    * - C5
      - The benches ramp rst with the supplies over 2 us, not with vddd, so the
        rst shifter's input sits mid-rail for up to 240 ns and rsth is valid

@@ -440,3 +440,53 @@ common mode and vcm at every transfer. The summing-node switches and the
 input pair now keep their p and n halves in one row, and the two halves'
 tracks share one span: 98.6 and 95.6 fF, 192.4 and 192.1 fF. The charge bench
 then read 0.15 to 0.20% at the four corners.
+
+6. Model and sequencer
+======================
+
+6.1 A bench that shadowed the model's driver
+--------------------------------------------
+
+The model bench was first written as benches/model.py. The bench scripts
+and the tests put benches/ on the import path ahead of tools/, so ``import
+model`` loaded the bench itself in place of tools/model.py. The bench is now
+benches/model_agreement.py, and no file in benches/ may take the name of a
+module in tools/.
+
+6.2 Test port read 50 ns before the next reset
+----------------------------------------------
+
+The first sequencer started the next integrator's block on the clock after
+the step strobe. integ2 and integ4 take their step and strobes half a clock
+late, so the tester's read of their step, 450 ns after the strobe rose,
+came only 50 ns before rst rose for the next block. Each block now ends
+with one idle clock, so the port holds for a whole clock after every read.
+
+6.3 Self-test deck without the level shifter
+--------------------------------------------
+
+The first run of the sequencer-driven self-test stopped at "unknown subckt"
+for lvlshift, because a command bench receives only the cells named in its
+``cell`` list. The model and selftest benches now name every leaf block of
+the whole filter.
+
+6.4 Stimulus that raced the clock under Verilator
+-------------------------------------------------
+
+Verilator 5.046 runs a nonblocking assignment in an initial block as a
+blocking one, so a testbench input set on a clock edge raced the design's
+flops. The model's harness changes its inputs in the middle of phi1, and
+the sequencer's testbench 100 ns after a clock edge, away from both edges.
+
+6.5 Output buffers that stalled the typical corner
+--------------------------------------------------
+
+The sequencer's outputs were first taken through the kit's sg13g2_buf_1 on
+vddd, so that rst would rise with vddd at power-up. At tt alone the run then
+took steps of about half a nanosecond from the end of the vdd ramp on and
+reached 6 us in 30 minutes, while the other corners ran at their usual
+pace. The cause was not found. The buffers were taken out, and the
+sequencer's outputs leave through the bridges' 2 ns edges and 1 kOhm, as the
+tester's sources did before. Note that ngspice lowers trtol to 1 for the
+whole deck once it holds an XSPICE device, so the self-test runs with a
+tighter setting than benches/solver.inc gives.

@@ -117,8 +117,13 @@ a method shown against a long record at tt (section 3).
      - reset until 5 us, 50 periods sampled in phi2; the final value of a
        least-squares fit through the poles of the rounded ladder
    * - selftest
-     - 48
-     - four 12-period blocks
+     - 92
+     - the sequencer's four 22-period blocks after its start at 4 us, and
+       the block runs of the model (four single integrators of 21 periods
+       with bench phases, and one .ac)
+   * - model
+     - 61
+     - the response bench's record, and the same block runs
    * - startup
      - 60
      - 10 us supply ramp and the 50 us limit

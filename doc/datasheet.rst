@@ -1,0 +1,369 @@
+.. ------------------------------------------------------------------------------
+.. datasheet.rst    tapir-ladder anti-alias filter datasheet
+.. ------------------------------------------------------------------------------
+
+=======================
+tapir-ladder datasheet
+=======================
+
+1. Description
+==============
+
+tapir-ladder is a fully differential fourth-order switched-capacitor
+Butterworth low-pass filter for the input of a microcontroller's ADC, on IHP
+SG13G2 with sg13_hv MOS devices and cap_cmim capacitors. It is the leapfrog
+(LDI) simulation of a doubly terminated LC ladder, synthesised in the
+z-domain for a 20 kHz corner at a 1 MHz clock, with its capacitors sized by
+noise-optimal capacitance assignment ("A Novel Capacitance Assignment
+Procedure for the Design of Sensitivity- and Noise-Optimized SC-Filters",
+Sections III to VI). A bootstrapped switch samples the input, every
+integrator has its own folded-cascode OTA and switched-capacitor CMFB, and a
+reference-charge branch in each integrator serves the production self-test,
+which a synthesised sequencer runs.
+
+.. code-block:: text
+
+                   +---------+   +--------+   +--------+   +--------+   +--------+
+    vinp, vinn --->| bootsw  |-->| integ1 |-->| integ2 |-->| integ3 |-->| integ4 |---> voutp, voutn
+                   +---------+   +--------+<--+--------+<--+--------+<--+--------+
+                                     |  leapfrog feedback by cross-coupled outputs |
+                                     +------+-------+-------+-------+--------------+
+                                            v       v       v       v
+    test_en, test_sel, test_step --> +-------------------------------------+
+                                     | testmux (transmission gates)        |---> vtestp, vtestn
+                                     +-------------------------------------+
+    clk  ---> clkgen ---> phi1, phi1a, phi2, phi2a and complements
+    ibias ---> bias   ---> cascode bias voltages of the four OTAs
+    sequencer (sg13g2_stdcell on vddd) ---> rst, test_en, test_sel, test_step
+
+Every figure below names the run that made it and the view it was simulated
+on. Three views exist: the schematic (every block with its estimated wire
+and plate loads), the extracted view (integ1 extracted from its layout,
+capacitance only, and the other blocks as schematics, which is how every
+whole-filter transient runs in sign-off), and the real-number model. The
+runs are:
+
+- CI: ``signoff run signoff/tapir_ladder.toml`` of commit @CI@ on a clean
+  clone (the four corners, and the locked mismatch samples at tt).
+- schematic: ``signoff sim signoff/tapir_ladder.toml response --schematic
+  --corner tt,ss_hot,ss_cold,ff_hot --samples 0`` on the same sources.
+- integ1: ``signoff run signoff/integ1.toml`` in the same CI.
+
+2. Pins
+=======
+
+The filter's pins are listed below. Logic inputs are at vddd levels and are
+shifted to vdd inside the blocks that use them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - vinp, vinn
+     - in
+     - vdd domain
+     - differential input, 1.6 Vppd full scale, common mode vcm within 0.1 V
+   * - voutp, voutn
+     - out
+     - vdd domain
+     - output, settles in phi1 and is held in phi2, when the ADC samples it
+   * - vcm
+     - in
+     - vdd/2
+     - common-mode reference from the ADC, decoupled on chip
+   * - ibias
+     - in
+     - 10 uA
+     - reference current into an NMOS diode
+   * - clk
+     - in
+     - vddd
+     - 1 MHz clock, 50% duty, high in phi1
+   * - rst
+     - in
+     - vddd
+     - high shorts every integrating capacitor; the CMFB capacitors keep their charge
+   * - test_en
+     - in
+     - vddd
+     - test mode: input branch at vcm, test port enabled
+   * - test_sel1, test_sel0
+     - in
+     - vddd
+     - integrator on the test port (0 to 3 for integ1 to integ4)
+   * - test_step
+     - in
+     - vddd
+     - one reference charge into the selected integrator in its next sampling phase
+   * - vtestp, vtestn
+     - out
+     - vdd domain
+     - test port, loaded like the output
+   * - vdd, vddd, vss
+     - supply
+     - 2.7 to 3.6 V, 1.08 to 1.32 V, 0 V
+     - analog supply, core supply, ground; the two supplies are independent
+
+The sequencer's pins are listed below. It runs on vddd from the same clk.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - clk
+     - in
+     - the filter's 1 MHz clock
+   * - rst_n
+     - in
+     - asynchronous reset, low active; holds the filter's rst high
+   * - start
+     - in
+     - begins the test sequence at the first clock after it is seen high
+   * - rst, test_en, test_sel[1:0], test_step
+     - out
+     - to the filter's pins of the same names
+   * - strobe_base, strobe_step
+     - out
+     - the tester reads the test port 450 ns after each rise
+   * - done
+     - out
+     - high after the fourth integrator, until rst_n
+
+3. Operating conditions
+=======================
+
+The filter is specified under the conditions below. The corners of
+section 4 are their extremes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Minimum
+     - Typical
+     - Maximum
+   * - vdd
+     - 2.7 V
+     - 3.3 V
+     - 3.6 V
+   * - vddd
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+   * - Temperature
+     - -40 C
+     - 27 C
+     - 125 C
+   * - Clock
+     -
+     - 1 MHz, 50% duty
+     -
+   * - ibias
+     -
+     - 10 uA
+     -
+   * - Load on each output and test-port pin
+     -
+     - 2 pF
+     -
+
+The corners are tt (3.3 V, 27 C), ss_hot (2.7 V, 125 C), ss_cold (2.7 V,
+-40 C) and ff_hot (3.6 V, 125 C), each with vddd 1.2 V and the matching
+resistor, capacitor and bipolar corners.
+
+4. Electrical characteristics
+=============================
+
+4.1 At the corners
+------------------
+
+The table below gives every specified figure at the four corners, from the
+CI run, with the specification's limit. The source column names the view.
+Noise and loop stability come from .noise and .ac of each integrator on its
+schematic, because ngspice has no periodic noise analysis; the noise figure
+is an estimate.
+
+@CORNERS@
+
+4.2 Views side by side
+----------------------
+
+Where a figure exists in more than one view, the views are given below side
+by side, as open IP datasheets on this kit list their per-view results. The
+schematic column is the schematic run of section 1, the extracted column the
+CI run, and the model column the model bench of the CI run, with its
+parameters from block runs at the same corner (section 6).
+
+@VIEWS@
+
+The response of the model at the four corners, with the transistors' response
+identified from each corner's step (dashed), is plotted below. Both come from
+the model bench of the CI run; the transistor curves are the extracted view.
+The plot is made by tools/plot_response.py (``make plots``).
+
+.. image:: figures/response.png
+   :width: 600
+
+5. Production self-test
+=======================
+
+5.1 Sequence
+------------
+
+The sequencer (rtl/sequencer.sv) runs the test once start is seen after
+reset. For each integrator it asserts test_en and rst, sets test_sel one
+clock after rst rises, so that test_sel never changes while the filter
+integrates, releases rst after three clocks and waits 15 clocks, longer than
+the filter's start-up at the slowest corner (12.75 us). It then gives a
+baseline strobe, one clock of test_step and a step strobe, and one idle
+clock. For integ1 and integ3 these three are launched on clk's rising edge
+and for integ2 and integ4 on its falling edge, so that the step covers the
+whole sampling phase of the selected integrator. A block is 22 clocks, and
+the whole test 88 clocks after start.
+
+The clock counts within one integrator's block are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clocks from the block's start
+     - Event
+   * - 0
+     - test_en and rst rise
+   * - 1
+     - test_sel changes
+   * - 3
+     - rst falls
+   * - 18
+     - strobe_base (half a clock later for integ2 and integ4)
+   * - 19
+     - test_step
+   * - 20
+     - strobe_step
+   * - 21
+     - idle
+
+The tester reads the differential test port 450 ns after each strobe rises.
+The step is the step strobe's reading less the baseline's, and it must lie
+within 5% of the model's prediction for that integrator at the same supply.
+The reference charge is each integrator's smallest capacitor switched from
+vcm to vss on the positive side and to vdd on the negative side, so the
+step is -Cref vdd / Cint whatever vcm is.
+
+5.2 Results
+-----------
+
+The self-test bench runs the sequencer itself, compiled by Icarus Verilog,
+inside ngspice through d_cosim, with each output buffered by the kit's
+sg13g2_buf_1 on vddd, against the whole filter on transistors (extracted
+view). The model, with the same sequencer driving it, gives the prediction.
+The table below gives the steps and errors of the CI run.
+
+@SELFTEST@
+
+The test port during the four steps at tt is plotted below, with the two
+strobes' readings and the model's predicted step (red). It is from the CI
+run's selftest bench at tt (extracted view and model), plotted by
+tools/plot_selftest.py.
+
+.. image:: figures/selftest.png
+   :width: 600
+
+6. Real-number model
+====================
+
+model/tapir_ladder.sv holds the four integrators as difference equations,
+run under Verilator. Each integrator updates at the end of its transfer
+phase as
+
+.. code-block:: text
+
+    vo[n] = alpha vo[n-1] + beta sum(k_j v_j)
+    alpha = (A + 1) / (A + 1 + s),   beta = A / (A + 1 + s),   s = sum |k_j|
+
+with k_j the signed charge ratio of each branch, A the OTA's open-loop gain
+and v_j the branch's sample, taken at the end of the integrator's sampling
+phase. The step still misses settle_transfer of itself at the end of the
+transfer and settle_transfer times settle_hold at the end of the hold phase.
+The reference branch samples -vdd when test_step is high in the selected
+integrator's sampling phase.
+
+The model bench (benches/model_agreement.py) sets the parameters at each
+corner from block runs on transistors: the OTA's gain at 10 Hz in its
+integrator network, and each integrator alone with bench phases that have
+the clock generator's gaps and advanced edges, where one period of +0.2 V
+and one of -0.2 V on each branch and one reference step are fitted to the
+outputs at the end of each hold phase. The hold-phase residue is estimated
+from the transfer's as its power 1 + s, because the hold phase settles with
+the integrating capacitor alone in the loop. The parameters of the CI run
+are listed below.
+
+@PARAMS@
+
+The model carries the full frequency response (section 4.2) and the noise
+comparison of the two capacitor sets, which uses kT/C of every switched
+branch at the corner's temperature through each branch's noise transfer,
+taken from the model's own charge responses. The noise comparison is
+below; it is an estimate of sampled noise only.
+
+@NOISE@
+
+7. Sequencer implementation
+===========================
+
+The sequencer is synthesised to sg13g2_stdcell and taken through the kit's
+stock OpenROAD flow by flow/config.mk (``make flow``, or the flow bench of
+signoff). The block's figures from the CI run are listed below. The slack is
+the worse of setup and hold, each corner loaded alone in OpenSTA on the
+routed design with its extracted parasitics and a 5% derate.
+
+@FLOW@
+
+The logic bench (benches/logic.py) runs a self-checking testbench of the
+sequencer around the model under Verilator, which checks every output
+against the schedule of section 5.1 at every half clock, and a reset test
+under Icarus Verilog, which counts every output bit that is unknown after
+reset. @LOGIC@
+
+8. integ1 layout
+================
+
+integ1, with its bootstrapped switches, OTA, CMFB, switches and a
+common-centroid cap_cmim array with dummies, is drawn by layout/integ1.tcl
+from the kit's device generators (doc/layout.rst). The picture is the layout
+of ``make layout`` (tools/layout_png.py), not an extraction.
+
+.. image:: figures/integ1_layout.png
+   :width: 300
+
+Its checks in the integ1 run are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC, the kit's deck
+     - no violation (density and antenna rules are not run by signoff)
+   * - LVS against build/drawn/integ1.spice
+     - 311 devices and 26 ports match
+   * - Extraction, capacitance only
+     - 5,835 fF of wiring
+   * - Charge gain of each branch against its unit count, extracted
+     - 0.148 to 0.198% at the four corners (limit 0.5%)
+   * - Planted fault, one letter of the capacitor map
+     - caught by LVS
+   * - Area, bounding box
+     - 60,702 um2 (178 by 341 um), against a budget of about 20,000 um2
+   * - ``signoff run signoff/integ1.toml --release``
+     - SIGNOFF PASS, nothing open; it notes that mismatch is not simulated there
+
+9. Open items
+=============
+
+@OPEN@

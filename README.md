@@ -101,23 +101,28 @@ follows the bottom plate from the edge, and the shifters' assist is soft. The fa
 
 ## Tools
 
-The project needs ngspice (45), the IHP SG13G2 kit under `$PDK_ROOT`, Magic (8.3) with the kit's
-device generators, netgen and KLayout (signoff runs them for DRC, LVS and extraction, and the
-layout picture uses KLayout's Python module), Python 3.11 with numpy and pytest, GNU make, and
-`signoff`, the project's sign-off tool. `signoff run` ends with one verdict
-line. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on
-the pending list, signoff/pending.
+The project needs ngspice (45, with XSPICE's d_cosim and its Icarus bridge ivlng), the IHP
+SG13G2 kit under `$PDK_ROOT`, Magic (8.3) with the kit's device generators, netgen and KLayout
+(signoff runs them for DRC, LVS and extraction, and the layout picture uses KLayout's Python
+module), Icarus Verilog (13) and Verilator (5.046) for the sequencer and the model, Yosys and
+OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` for the sequencer's flow, Python 3.11
+with numpy and pytest (matplotlib only for `make plots`), GNU make, and `signoff`, the project's
+sign-off tool. `signoff run` ends with one verdict line. Only `SIGNOFF PASS` is signed off;
+`SIGNOFF OPEN` means that everything that failed is on the pending list, signoff/pending.
 
 ## Contents
 
 | path | contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block, and the generated capacitor arrays (integN_caps.spice; spice/single/ holds the single-unit set) |
+| rtl/ | sequencer.sv, the production-test sequencer |
+| model/ | tapir_ladder.sv, the real-number model, and harness.sv, the Verilator testbench that drives it |
+| flow/ | the sequencer's settings and constraints for the stock OpenROAD flow |
 | layout/ | integ1.tcl, the Magic script that draws integ1 from the kit's generators |
-| benches/ | ngspice decks, their shared surroundings and the post scripts that turn waveforms into figures |
-| tools/ | ladder.py (the ladder's z-domain equations), capassign.py (capacitance assignment), capwrite.py (array writer), measure.py (measurement code), drawnview.py (a drawn block's schematic without estimated loads, and its flat device list), layout_png.py (layout picture) |
+| benches/ | ngspice decks, their shared surroundings, the post scripts and command benches that turn waveforms into figures, the block runs of the model (blocks.py), and the sequencer's testbench and reset test (benches/logic/) |
+| tools/ | ladder.py (the ladder's z-domain equations), capassign.py (capacitance assignment), capwrite.py (array writer), measure.py (measurement code), model.py (the model's parameters and runs), drawnview.py (a drawn block's schematic without estimated loads, and its flat device list), layout_png.py, plot_response.py and plot_selftest.py (the datasheet's pictures) |
 | design/ | ladder.toml (ratios) and capset.json (assignment), both written by tools/capassign.py |
 | signoff/ | the locked limits, the project's two configurations (the whole filter, and the drawn integ1 alone) and the pending list |
 | tests/ | pytest tests, their input cases, and planted faults |
 | sweeps/ | the long-record configuration behind make response-long and make offset-long, and the crossings behind make crossings |
-| doc/ | design review, design failures, run-time record, crossings record, integ1 layout record and its picture |
+| doc/ | datasheet, design review, design failures, run-time record, crossings record, integ1 layout record and the pictures |

@@ -188,7 +188,142 @@ Noise and loop stability come from .noise and .ac of each integrator on its
 schematic, because ngspice has no periodic noise analysis; the noise figure
 is an estimate.
 
-@CORNERS@
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - View
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - Mismatch at tt
+   * - Passband gain at 1 kHz (dB)
+     - -0.5 to 0.5
+     - extracted
+     - -0.053
+     - -0.061
+     - -0.059
+     - -0.052
+     - -0.075 to -0.050 (5 samples)
+   * - -3 dB frequency (kHz)
+     - 19.4 to 20.6
+     - extracted
+     - 20.086
+     - 20.087
+     - 20.088
+     - 20.082
+     - 20.079 to 20.099 (5 samples)
+   * - Attenuation at 100 kHz (dB)
+     - 45 or more
+     - extracted
+     - 53.99
+     - 53.97
+     - 53.98
+     - 53.99
+     - 53.94 to 53.99 (5 samples)
+   * - SFDR, 10 kHz at 1.6 Vppd (dB)
+     - 64 or more
+     - extracted
+     - 81.43
+     - 82.03
+     - 81.82
+     - 82.97
+     - 81.26 to 81.68 (3 samples)
+   * - Output noise, 20 Hz to 20 kHz (uVrms)
+     - 300 or less
+     - schematic, estimate
+     - 172.8
+     - 191.0
+     - 144.6
+     - 210.5
+     -
+   * - Supply current, vdd and vddd (uA)
+     - 560 or less
+     - extracted
+     - 325.6
+     -
+     -
+     -
+     -
+   * - Start-up to 50 mV of vcm (us)
+     - 50 or less
+     - extracted
+     - 11.75
+     - 11.75
+     - 11.75
+     - 12.75
+     -
+   * - OTA loop phase margin, worst of eight (deg)
+     - 60 or more
+     - schematic
+     - 70.8
+     - 72.2
+     - 70.7
+     - 71.3
+     -
+   * - CMFB loop phase margin, worst of eight (deg)
+     - 45 or more
+     - schematic
+     - 69.8
+     - 68.7
+     - 68.9
+     - 70.2
+     -
+   * - Self-test step against the model (%)
+     - -5 to 5
+     - extracted and model
+     - @ST_TT@
+     - @ST_SH@
+     - @ST_SC@
+     - @ST_FH@
+     - @ST_MM@ (3 samples)
+   * - Self-test output common mode at injection, integ4 (mV)
+     - -50 to 50
+     - extracted
+     - @CM_TT@
+     - @CM_SH@
+     - @CM_SC@
+     - @CM_FH@
+     -
+   * - Model gain at 10 kHz less the transistors' (dB)
+     - -0.2 to 0.2
+     - model and extracted
+     - @GE_TT@
+     - @GE_SH@
+     - @GE_SC@
+     - @GE_FH@
+     -
+   * - Output offset, no trim (mV)
+     - reported
+     - extracted
+     -
+     -
+     -
+     -
+     - sigma 6.57 (5 samples, -9.73 to 8.39)
+   * - Noise advantage of the assigned set (dB)
+     - 3 or more, stretch
+     - schematic, estimate
+     - 0.23
+     - 0.23
+     - 0.23
+     - 0.23
+     -
+   * - Noise advantage of the assigned set (dB)
+     - 3 or more, stretch
+     - model
+     - @NA_TT@
+     - @NA_SH@
+     - @NA_SC@
+     - @NA_FH@
+     -
+
+The two stretch rows print unmet, because in a ladder of this low Q both
+capacitor sets share the spread that integ2 sets, so assignment can win only
+a few tenths of a decibel (doc/design_review.rst, R10). The offset is
+reported without a limit.
 
 4.2 Views side by side
 ----------------------
@@ -199,7 +334,66 @@ schematic column is the schematic run of section 1, the extracted column the
 CI run, and the model column the model bench of the CI run, with its
 parameters from block runs at the same corner (section 6).
 
-@VIEWS@
+.. list-table::
+   :header-rows: 1
+
+   * - Figure and corner
+     - Schematic
+     - Extracted integ1
+     - Model
+   * - Gain at 1 kHz (dB), tt
+     - -0.044
+     - -0.053
+     - @M1K_TT@
+   * - Gain at 10 kHz (dB), tt
+     - -0.098
+     - @T10_TT@
+     - @M10_TT@
+   * - Gain at 10 kHz (dB), ss_hot
+     - -0.109
+     - @T10_SH@
+     - @M10_SH@
+   * - Gain at 10 kHz (dB), ss_cold
+     - -0.100
+     - @T10_SC@
+     - @M10_SC@
+   * - Gain at 10 kHz (dB), ff_hot
+     - -0.103
+     - @T10_FH@
+     - @M10_FH@
+   * - -3 dB frequency (kHz), tt
+     - 20.083
+     - 20.086
+     - @MF_TT@
+   * - -3 dB frequency (kHz), ss_hot
+     - 20.077
+     - 20.087
+     - @MF_SH@
+   * - -3 dB frequency (kHz), ss_cold
+     - 20.082
+     - 20.088
+     - @MF_SC@
+   * - -3 dB frequency (kHz), ff_hot
+     - 20.081
+     - 20.082
+     - @MF_FH@
+   * - Attenuation at 100 kHz (dB), tt
+     - 53.98
+     - 53.99
+     - @MA_TT@
+   * - Self-test step of integ1 to integ4 (mV), tt
+     - not run
+     - @STEP_TT@
+     - @PRED_TT@
+   * - Noise advantage of the assigned set (dB), tt
+     - 0.23 (.noise, estimate)
+     - not run
+     - @NA_TT@
+
+The schematic and extracted views differ by 0.025 dB at 10 kHz, the cost of
+integ1's drawn wiring. The extracted gains at 10 kHz and the model's are
+those of the model bench, whose transistor run is the response bench's deck;
+the model's gain at 1 kHz and attenuation come from the same model runs.
 
 The response of the model at the four corners, with the transistors' response
 identified from each corner's step (dashed), is plotted below. Both come from
@@ -322,13 +516,45 @@ signoff). The block's figures from the CI run are listed below. The slack is
 the worse of setup and hold, each corner loaded alone in OpenSTA on the
 routed design with its extracted parasitics and a 5% derate.
 
-@FLOW@
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - Routing violations after detailed routing
+     - @FV@
+     - 0
+   * - Worst slack at the slow corner, 1.08 V, 125 C (ns)
+     - @FS@ (hold; setup 399.0)
+     - 0 or more
+   * - Worst slack at the fast corner, 1.32 V, -40 C (ns)
+     - @FF@ (hold; setup 399.6)
+     - 0 or more
+   * - Standard cells, of them flip-flops
+     - 128, 22 (fill cells not counted)
+     -
+   * - Die
+     - 104.4 by 104.4 um, 10,900 um2
+     -
+
+The clock is 1 MHz, and the ports carry 100 ns of input and output delay
+against it, with sg13g2_buf_4 driving the inputs and 10 fF on the outputs.
+The flow repairs with both corners loaded and a hold margin of 0.1 ns. Both
+corners read the parasitics that the flow extracts once at nominal RC, and
+the flow's repairs use the platform's copy of the Liberty files while the
+figures use the kit's; the hold slacks differ between the two by about
+14 ps.
 
 The logic bench (benches/logic.py) runs a self-checking testbench of the
 sequencer around the model under Verilator, which checks every output
 against the schedule of section 5.1 at every half clock, and a reset test
 under Icarus Verilog, which counts every output bit that is unknown after
-reset. @LOGIC@
+reset. The testbench makes 757 checks, among them each integrator's step
+against the model within 1%, a start pulsed during a run and two runs cut by
+rst_n; the reset test checks the eight output bits in three phases. The
+release run gives @LG@. The planted slip, the late-launch select taken from
+test_sel[1] in place of test_sel[0], is caught with 73 failures.
 
 8. integ1 layout
 ================

@@ -5,7 +5,10 @@ fourth-order switched-capacitor Butterworth low-pass ladder with a 20 kHz corner
 1 MHz, on IHP SG13G2 (sg13_hv MOS devices and cap_cmim capacitors). It runs from 2.7 to 3.6 V
 over -40 to 125 C. Its capacitors are sized by noise-optimal capacitance assignment, with each
 integrator's own unit capacitor. The first integrator is drawn, with a common-centroid cap_cmim
-array, and the whole filter is simulated with its extracted netlist (doc/layout.rst).
+array, and the whole filter is simulated with its extracted netlist (doc/layout.rst). A
+real-number SystemVerilog model, set by block runs at each corner, carries the full response and
+the noise comparison, and a synthesised sequencer runs the production self-test. The datasheet is
+doc/datasheet.rst.
 
 ```
                 +---------+   +--------+   +--------+   +--------+   +--------+
@@ -19,37 +22,43 @@ array, and the whole filter is simulated with its extracted netlist (doc/layout.
                                   +-------------------------------------+
  clk  ---> clkgen ---> phi1, phi1a, phi2, phi2a and complements, to every switch
  ibias ---> bias   ---> cascode bias voltages, to the four OTAs
+ sequencer (sg13g2_stdcell on vddd) ---> rst, test_en, test_sel, test_step in production test
 ```
 
 ## Results
 
-The table below gives every figure measured so far. The whole-filter rows come from the CI run of
-commit cd46fee (`signoff run signoff/tapir_ladder.toml`, through `make test`), in which every
-transient ran with integ1 extracted from its layout and integ2 to integ4 as schematics; the
-self-test rows come from `signoff sim signoff/tapir_ladder.toml selftest` at the four corners and
-the three samples after the deck's test-enable fix (doc/failures.rst, section 3.3). The source
-column says what each figure was simulated on: "whole, integ1 extracted" is that mix, "whole,
-schematic" the noise and stability benches, which open each integrator's schematic, "block" a
-block's schematic alone, and "integ1 extracted" the drawn integrator alone (`signoff run
-signoff/integ1.toml`). No model is built yet. The corners are those of the specification (tt
-3.3 V 27 C, ss_hot 2.7 V 125 C, ss_cold 2.7 V -40 C, ff_hot 3.6 V 125 C); mismatch is the locked
-samples at tt. Rows still open are in signoff/pending.
+The table below gives every figure measured so far, from the release run of commit @REL@
+(`signoff run signoff/tapir_ladder.toml --release` on a clean clone, after `make caps layout
+pytest`), in which every transient ran with integ1 extracted from its layout and integ2 to integ4
+as schematics. The datasheet (doc/datasheet.rst) gives the same figures with the schematic and
+model views beside them. The source column says what each figure was simulated on: "whole,
+integ1 extracted" is that mix, "whole, schematic" the noise and stability benches, which open each
+integrator's schematic, "model" the real-number model with its parameters from block runs at the
+same corner, "block" a block's schematic alone, and "integ1 extracted" the drawn integrator alone
+(`signoff run signoff/integ1.toml`). The corners are those of the specification (tt 3.3 V 27 C,
+ss_hot 2.7 V 125 C, ss_cold 2.7 V -40 C, ff_hot 3.6 V 125 C); mismatch is the locked samples at
+tt. Rows still open are in signoff/pending.
 
 | figure | limit | source | tt | ss_hot | ss_cold | ff_hot | mismatch at tt |
 |---|---|---|---|---|---|---|---|
-| passband gain at 1 kHz (dB) | -0.5 to 0.5 | whole, integ1 extracted | -0.053 | -0.061 | -0.059 | -0.052 | |
+| passband gain at 1 kHz (dB) | -0.5 to 0.5 | whole, integ1 extracted | -0.053 | -0.061 | -0.059 | -0.052 | -0.075 to -0.050 (5 samples) |
 | f3db (kHz) | 19.4 to 20.6 | whole, integ1 extracted | 20.086 | 20.087 | 20.088 | 20.082 | 20.079 to 20.099 (5 samples) |
 | attenuation at 100 kHz (dB) | 45 or more | whole, integ1 extracted | 53.99 | 53.97 | 53.98 | 53.99 | |
 | SFDR, 10 kHz at 1.6 Vppd (dB) | 64 or more | whole, integ1 extracted | 81.43 | 82.03 | 81.82 | 82.97 | 81.26 to 81.68 (3 samples) |
 | output noise 20 Hz to 20 kHz (uVrms) | 300 or less | whole, schematic | 172.8 | 191.0 | 144.6 | 210.5 | |
 | supply current, vdd and vddd (uA) | 560 or less | whole, integ1 extracted | 325.6 | | | | |
 | start-up to 50 mV of vcm (us) | 50 or less | whole, integ1 extracted | 11.75 | 11.75 | 11.75 | 12.75 | |
-| self-test step against the ladder equations (%) | -5 to 5 | whole, integ1 extracted | -0.065 to 0.073 | -0.063 to 0.053 | -0.062 to 0.054 | -0.062 to 0.091 | -0.61 to 0.44 (3 samples) |
+| self-test step against the model's prediction (%) | -5 to 5 | whole, integ1 extracted, and model | @ST_TT@ | @ST_SH@ | @ST_SC@ | @ST_FH@ | @ST_MM@ (3 samples) |
+| model gain at 10 kHz less the transistors' (dB) | -0.2 to 0.2 | model and whole, integ1 extracted | @GE_TT@ | @GE_SH@ | @GE_SC@ | @GE_FH@ | |
+| model f3db (kHz) | 19.4 to 20.6 (project row) | model | @MF_TT@ | @MF_SH@ | @MF_SC@ | @MF_FH@ | |
 | OTA loop phase margin (deg) | 60 or more | whole, schematic | 70.8 | 72.2 | 70.7 | 71.3 | |
 | CMFB loop phase margin (deg) | 45 or more | whole, schematic | 69.8 | 68.7 | 68.9 | 70.2 | |
 | output offset, no trim (mV) | stretch | whole, integ1 extracted | | | | | sigma 6.57 (5 samples) |
 | noise advantage of the assigned set (dB) | 3 or more (stretch) | whole, schematic | 0.23 | 0.23 | 0.23 | 0.23 | |
-| self-test output common mode at injection (mV) | -50 to 50 | whole, integ1 extracted | 4.7 | 0.3 | 7.4 | 0.7 | |
+| noise advantage of the assigned set (dB) | 3 or more (stretch) | model | @NA_TT@ | @NA_SH@ | @NA_SC@ | @NA_FH@ | |
+| self-test output common mode at injection (mV) | -50 to 50 | whole, integ1 extracted | @CM_TT@ | @CM_SH@ | @CM_SC@ | @CM_FH@ | |
+| sequencer testbench failures / unknown outputs after reset | 0 / 0 | logic (Verilator, Icarus) | @LOGIC_TT@ | | | | |
+| sequencer routing violations / slack slow / slack fast (ns) | 0 / 0 or more / 0 or more | flow (OpenROAD) | @FLOW_TT@ | | | | |
 | integ1 branch charge gain against its unit counts (%) | -0.5 to 0.5 | integ1 extracted | 0.172 | 0.148 | 0.149 | 0.198 | |
 | integ1 area (um2) | about 20,000 (budget) | integ1 layout | 60,702 (missed) | | | | |
 | clkgen non-overlap / advance (ns), both ends of vdd | 10 / 5 or more | block | 16.6 / 13.5 | 21.7 / 17.6 | 12.5 / 10.7 | 19.7 / 15.9 | |
@@ -58,8 +67,11 @@ samples at tt. Rows still open are in signoff/pending.
 | OTA open-loop gain (dB) | 66 or more | block | 78.9 | | | | |
 | test mux leakage (nA) | 1 or less | block | 0.00006 | 0.027 | 0.000003 | 0.060 | |
 
-integ1's layout is clean in the kit's DRC deck and matches its schematic in LVS, and its planted
-fault (one letter of the capacitor map) is caught by LVS (doc/layout.rst).
+integ1's layout is clean in the kit's DRC deck and matches its schematic in LVS. The four planted
+faults are each caught: a boot capacitor's width (bootsw_flat), integ3's coupling branch from
+integ2 with 7 units a side in place of 9 (the model's f3db, model_f3db), one letter of integ1's
+capacitor map (LVS) and the sequencer's late-launch select taken from the wrong bit (the logic
+bench).
 
 The capacitor set itself is judged on the ladder's z-domain equations (`python3
 tools/capassign.py assign design/ladder.toml`, run by `make test`): the rounded set puts f3db at
@@ -69,12 +81,10 @@ the same total, a 0.26 dB advantage.
 Three figures miss: the bootstrap's margin to vdd (clock feedthrough takes one device 10 mV over
 vdd), integ1's area (its straps take more than half of it, doc/layout.rst) and the noise
 advantage, a stretch row that this ladder's spread cannot reach (doc/design_review.rst, R10).
-Every whole-filter run ends at every corner and sample with the setting of benches/solver.inc.
-The runs with its step limit doubled were made with integ1 as a schematic; with the extracted
-integ1 only the self-test deck was run again that way. The run-time record (doc/runtime.rst)
-lists each run and its cost, which is still over the budget. Every block bench also ran once at
-the crossings of supply, temperature and passive corners that the locked corners leave out
-(`make crossings`, doc/crossings.rst), where only the bootstrap's margin misses.
+@RELEASE@ The run-time record (doc/runtime.rst) lists each run and its cost, which is still over
+the budget. Every block bench also ran once at the crossings of supply, temperature and passive
+corners that the locked corners leave out (`make crossings`, doc/crossings.rst), where only the
+bootstrap's margin misses.
 
 ## Commands
 
@@ -87,7 +97,9 @@ On a fresh machine with the tools below:
 
 `.ci/run` installs the Python packages it needs, runs `make test`'s steps and prints
 signoff/pending. `make layout` alone draws integ1 into build/layout (a few seconds), and
-`make layout-png` redraws its picture in doc/figures. `make response-long` and `make offset-long` run the long records that the short
+`make layout-png` redraws its picture in doc/figures. `make logic` runs the sequencer's testbench
+and reset test, `make flow` takes the sequencer through the OpenROAD flow (about 2 minutes), and
+`make plots` redraws the datasheet's response and self-test pictures from the last signoff run. `make response-long` and `make offset-long` run the long records that the short
 CI records were checked against (doc/runtime.rst). `make crossings` runs every block bench at the
 crossings (doc/crossings.rst).
 

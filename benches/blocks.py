@@ -239,12 +239,10 @@ def parameters(gain, fits, vdd, temp):
     return params
 
 
-def block_parameters(workdir, env, header, netlist, vdd, temp, pool):
-    """OTA and integrator runs on the pool, then the model's parameters."""
-    gain = pool.submit(ota_gain, workdir, env, header, netlist)
-    fits = {stage: pool.submit(integrator, stage, workdir, env, header, netlist, vdd) for stage in STAGES}
-    fits = {stage: future.result() for stage, future in fits.items()}
-    gain = gain.result()
+def block_parameters(workdir, env, header, netlist, vdd, temp):
+    """OTA and integrator runs, one after the other, then the model's parameters."""
+    gain = ota_gain(workdir, env, header, netlist)
+    fits = {stage: integrator(stage, workdir, env, header, netlist, vdd) for stage in STAGES}
     return gain, fits, parameters(gain, fits, vdd, temp)
 
 

@@ -5,10 +5,10 @@
 # The model's parameters come from the block runs at the bench's corner. The
 # whole filter then runs on transistors by the response bench's method, and
 # both gains at 10 kHz are compared. The noise comparison of the assigned and
-# the single-unit capacitor sets is the model's.
+# the single-unit capacitor sets is the model's. Every run is made one after
+# the other, because signoff counts a bench as one core.
 
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -46,10 +46,8 @@ def transistor_response(workdir, env, header, netlist):
 
 def main():
     workdir, env, header, netlist, vdd, temp = blocks.environment()
-    with ThreadPoolExecutor(max_workers=1) as long_run, ThreadPoolExecutor(max_workers=1) as pool:
-        response = long_run.submit(transistor_response, workdir, env, header, netlist)
-        gain, fits, params = blocks.block_parameters(workdir, env, header, netlist, vdd, temp, pool)
-        h_transistors = response.result()
+    gain, fits, params = blocks.block_parameters(workdir, env, header, netlist, vdd, temp)
+    h_transistors = transistor_response(workdir, env, header, netlist)
 
     single = dict(params)
     for name, value in model.nominal_params(vdd, temp_c=temp, single=True).items():

@@ -4,12 +4,12 @@
 # ------------------------------------------------------------------------------
 # The sequencer runs the test mode on the whole filter on transistors. The
 # model, with its parameters from the block runs at the same corner and the
-# same sequencer driving it, predicts each integrator's step.
+# same sequencer driving it, predicts each integrator's step. Every run is
+# made one after the other, because signoff counts a bench as one core.
 
 import os
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -42,13 +42,11 @@ def main():
     except (KeyError, ValueError):
         raise blocks.BenchError("SIGNOFF_VDDD is not set to a number")
     sequencer(workdir)
-    with ThreadPoolExecutor(max_workers=1) as long_run, ThreadPoolExecutor(max_workers=1) as pool:
-        run = long_run.submit(transistors, workdir, env, header, netlist)
-        gain, fits, params = blocks.block_parameters(workdir, env, header, netlist, vdd, temp, pool)
-        model.write_params(workdir / "model.params", params)
-        exe = model.build(workdir / "model_build")
-        predicted = model.predict_steps(exe, params, workdir / "model_run")
-        run.result()
+    gain, fits, params = blocks.block_parameters(workdir, env, header, netlist, vdd, temp)
+    model.write_params(workdir / "model.params", params)
+    exe = model.build(workdir / "model_build")
+    predicted = model.predict_steps(exe, params, workdir / "model_run")
+    transistors(workdir, env, header, netlist)
 
     figures = selftest_post.figures(workdir / "selftest.txt", predicted, vdd, vddd)
     blocks.print_blocks(gain, fits, params)

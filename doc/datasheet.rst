@@ -592,4 +592,34 @@ Its checks in the integ1 run are listed below.
 9. Open items
 =============
 
-@OPEN@
+The items below are not met or not built. Each stands in signoff/pending
+with its reason, and CI prints that list.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - State
+   * - bootsw_stress
+     - clock feedthrough in the first few hundred picoseconds of each edge
+       takes one bootsw device 10.0 to 11.1 mV over vdd at the corners
+       (doc/failures.rst, section 4)
+   * - integ1_area
+     - integ1 is drawn on 60,702 um2 against the budget's 20,000 um2;
+       its straps and spines take more than half of it (doc/layout.rst)
+   * - integ1_extracted_ac
+     - the noise and stability benches open integ1's schematic with its
+       estimated loads, because their decks probe and break nets inside the
+       integrator that the flat extracted netlist renames
+   * - kit_rule_script
+     - the kit's own rules (latch-up and wide-metal spacing among them) are
+       judged by the kit's deck through signoff's DRC; the project keeps no
+       second copy
+   * - runtime_budget
+     - the whole-filter runs take more than the 200 core-minutes aimed at
+       (doc/runtime.rst)
+   * - noise advantage, stretch
+     - 0.23 dB in schematic .noise and @NA_TT@ dB in the model against 3 dB;
+       printed unmet, gates nothing
+
+@RELEASE_DS@

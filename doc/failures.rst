@@ -490,3 +490,13 @@ sequencer's outputs leave through the bridges' 2 ns edges and 1 kOhm, as the
 tester's sources did before. Note that ngspice lowers trtol to 1 for the
 whole deck once it holds an XSPICE device, so the self-test runs with a
 tighter setting than benches/solver.inc gives.
+
+6.6 Command benches that took two cores
+---------------------------------------
+
+The selftest and model benches first ran their block runs beside the
+whole-filter run, two processes in one of signoff's jobs. With every core
+busy, the machine held over twenty runs at once, and three corners of the
+self-test passed their 50 minutes and were stopped. Each bench now makes its
+runs one after the other, and their limits are 120 and 90 minutes, about
+three times the slowest run measured with every core busy.

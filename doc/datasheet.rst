@@ -43,11 +43,12 @@ capacitance only, and the other blocks as schematics, which is how every
 whole-filter transient runs in sign-off), and the real-number model. The
 runs are:
 
-- CI: ``signoff run signoff/tapir_ladder.toml`` of commit @CI@ on a clean
-  clone (the four corners, and the locked mismatch samples at tt).
+- release run: ``signoff run signoff/tapir_ladder.toml --release`` of
+  commit 3077680 on a clean clone, after ``make caps layout`` (the four
+  corners, the locked mismatch samples at tt, and the planted faults).
 - schematic: ``signoff sim signoff/tapir_ladder.toml response --schematic
   --corner tt,ss_hot,ss_cold,ff_hot --samples 0`` on the same sources.
-- integ1: ``signoff run signoff/integ1.toml`` in the same CI.
+- integ1: ``signoff run signoff/integ1.toml --release`` in the same clone.
 
 2. Pins
 =======
@@ -183,7 +184,7 @@ resistor, capacitor and bipolar corners.
 ------------------
 
 The table below gives every specified figure at the four corners, from the
-CI run, with the specification's limit. The source column names the view.
+release run, with the specification's limit. The source column names the view.
 Noise and loop stability come from .noise and .ac of each integrator on its
 schematic, because ngspice has no periodic noise analysis; the noise figure
 is an estimate.
@@ -274,26 +275,26 @@ is an estimate.
    * - Self-test step against the model (%)
      - -5 to 5
      - extracted and model
-     - @ST_TT@
-     - @ST_SH@
-     - @ST_SC@
-     - @ST_FH@
-     - @ST_MM@ (3 samples)
+     - -0.108 to -0.005
+     - -0.097 to 0.003
+     - -0.097 to -0.001
+     - -0.117 to -0.001
+     - -0.418 to 0.468 (3 samples)
    * - Self-test output common mode at injection, integ4 (mV)
      - -50 to 50
      - extracted
-     - @CM_TT@
-     - @CM_SH@
-     - @CM_SC@
-     - @CM_FH@
-     -
+     - 4.60
+     - 0.25
+     - 7.33
+     - 0.55
+     - 8.03 to 18.69 (3 samples)
    * - Model gain at 10 kHz less the transistors' (dB)
      - -0.2 to 0.2
      - model and extracted
-     - @GE_TT@
-     - @GE_SH@
-     - @GE_SC@
-     - @GE_FH@
+     - -0.001
+     - -0.013
+     - -0.011
+     - +0.003
      -
    * - Output offset, no trim (mV)
      - reported
@@ -314,10 +315,10 @@ is an estimate.
    * - Noise advantage of the assigned set (dB)
      - 3 or more, stretch
      - model
-     - @NA_TT@
-     - @NA_SH@
-     - @NA_SC@
-     - @NA_FH@
+     - 0.26
+     - 0.26
+     - 0.26
+     - 0.26
      -
 
 The two stretch rows print unmet, because in a ladder of this low Q both
@@ -331,7 +332,7 @@ reported without a limit.
 Where a figure exists in more than one view, the views are given below side
 by side, as open IP datasheets on this kit list their per-view results. The
 schematic column is the schematic run of section 1, the extracted column the
-CI run, and the model column the model bench of the CI run, with its
+release run, and the model column the model bench of the release run, with its
 parameters from block runs at the same corner (section 6).
 
 .. list-table::
@@ -344,51 +345,51 @@ parameters from block runs at the same corner (section 6).
    * - Gain at 1 kHz (dB), tt
      - -0.044
      - -0.053
-     - @M1K_TT@
+     - -0.061
    * - Gain at 10 kHz (dB), tt
      - -0.098
-     - @T10_TT@
-     - @M10_TT@
+     - -0.123
+     - -0.124
    * - Gain at 10 kHz (dB), ss_hot
      - -0.109
-     - @T10_SH@
-     - @M10_SH@
+     - -0.113
+     - -0.125
    * - Gain at 10 kHz (dB), ss_cold
      - -0.100
-     - @T10_SC@
-     - @M10_SC@
+     - -0.114
+     - -0.125
    * - Gain at 10 kHz (dB), ff_hot
      - -0.103
-     - @T10_FH@
-     - @M10_FH@
+     - -0.127
+     - -0.125
    * - -3 dB frequency (kHz), tt
      - 20.083
      - 20.086
-     - @MF_TT@
+     - 20.095
    * - -3 dB frequency (kHz), ss_hot
      - 20.077
      - 20.087
-     - @MF_SH@
+     - 20.092
    * - -3 dB frequency (kHz), ss_cold
      - 20.082
      - 20.088
-     - @MF_SC@
+     - 20.094
    * - -3 dB frequency (kHz), ff_hot
      - 20.081
      - 20.082
-     - @MF_FH@
+     - 20.096
    * - Attenuation at 100 kHz (dB), tt
      - 53.98
      - 53.99
-     - @MA_TT@
+     - 53.98
    * - Self-test step of integ1 to integ4 (mV), tt
      - not run
-     - @STEP_TT@
-     - @PRED_TT@
+     - -405.5, -176.2, -209.9, -536.9
+     - -405.9, -176.3, -209.9, -536.9
    * - Noise advantage of the assigned set (dB), tt
      - 0.23 (.noise, estimate)
      - not run
-     - @NA_TT@
+     - 0.26
 
 The schematic and extracted views differ by 0.025 dB at 10 kHz, the cost of
 integ1's drawn wiring. The extracted gains at 10 kHz and the model's are
@@ -397,7 +398,7 @@ the model's gain at 1 kHz and attenuation come from the same model runs.
 
 The response of the model at the four corners, with the transistors' response
 identified from each corner's step (dashed), is plotted below. Both come from
-the model bench of the CI run; the transistor curves are the extracted view.
+the model bench of the release run; the transistor curves are the extracted view.
 The plot is made by tools/plot_response.py (``make plots``).
 
 .. image:: figures/response.png
@@ -453,15 +454,68 @@ step is -Cref vdd / Cint whatever vcm is.
 -----------
 
 The self-test bench runs the sequencer itself, compiled by Icarus Verilog,
-inside ngspice through d_cosim, with each output buffered by the kit's
-sg13g2_buf_1 on vddd, against the whole filter on transistors (extracted
-view). The model, with the same sequencer driving it, gives the prediction.
-The table below gives the steps and errors of the CI run.
+inside ngspice through d_cosim, each output driven at vddd levels through 1
+kOhm as the tester's sources are, against the whole filter on transistors
+(extracted view). The model, with the same sequencer driving it, gives the
+prediction. The table below gives the steps and errors of the release run.
 
-@SELFTEST@
+.. list-table::
+   :header-rows: 1
+
+   * - Integrator
+     - Predicted at tt (mV)
+     - Measured at tt (mV)
+     - Error at tt (%)
+     - Error at ss_hot (%)
+     - Error at ss_cold (%)
+     - Error at ff_hot (%)
+     - Error under mismatch at tt (%)
+   * - integ1
+     - -405.9
+     - -405.5
+     - -0.108
+     - -0.097
+     - -0.097
+     - -0.117
+     - -0.139 to 0.018
+   * - integ2
+     - -176.3
+     - -176.2
+     - -0.018
+     - -0.003
+     - -0.004
+     - -0.013
+     - -0.123 to 0.141
+   * - integ3
+     - -209.9
+     - -209.9
+     - -0.016
+     - -0.012
+     - -0.012
+     - -0.014
+     - -0.418 to 0.468
+   * - integ4
+     - -536.9
+     - -536.9
+     - -0.005
+     - 0.003
+     - -0.001
+     - -0.001
+     - 0.096 to 0.235
+   * - output common mode at injection, against vcm (mV)
+     -
+     -
+     - 3.48 to 8.32
+     - -2.39 to 0.25
+     - 6.68 to 14.30
+     - -2.04 to 0.55
+     -
+
+The predictions change with vdd, because the reference charge is Cref vdd;
+at 2.7 V they are 2.7/3.3 of those at tt.
 
 The test port during the four steps at tt is plotted below, with the two
-strobes' readings and the model's predicted step (red). It is from the CI
+strobes' readings and the model's predicted step (red). It is from the release
 run's selftest bench at tt (extracted view and model), plotted by
 tools/plot_selftest.py.
 
@@ -494,10 +548,116 @@ the clock generator's gaps and advanced edges, where one period of +0.2 V
 and one of -0.2 V on each branch and one reference step are fitted to the
 outputs at the end of each hold phase. The hold-phase residue is estimated
 from the transfer's as its power 1 + s, because the hold phase settles with
-the integrating capacitor alone in the loop. The parameters of the CI run
+the integrating capacitor alone in the loop. The parameters of the release run
 are listed below.
 
-@PARAMS@
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+   * - OTA gain at 10 Hz (dB)
+     - 78.88
+     - 77.50
+     - 77.86
+     - 79.18
+   * - integ1 ratio from vin
+     - +0.17521
+     - +0.17519
+     - +0.17520
+     - +0.17521
+   * - integ1 ratio from integ1
+     - -0.15775
+     - -0.15777
+     - -0.15776
+     - -0.15772
+   * - integ1 ratio from integ2
+     - -0.12316
+     - -0.12313
+     - -0.12313
+     - -0.12320
+   * - integ1 ratio from vref
+     - +0.12303
+     - +0.12300
+     - +0.12300
+     - +0.12305
+   * - integ1 settle_transfer
+     - -1.1e-04
+     - -1.1e-04
+     - -9.6e-05
+     - -1.3e-04
+   * - integ2 ratio from integ1
+     - +0.09158
+     - +0.09158
+     - +0.09159
+     - +0.09158
+   * - integ2 ratio from integ3
+     - -0.05342
+     - -0.05342
+     - -0.05343
+     - -0.05342
+   * - integ2 ratio from vref
+     - +0.05342
+     - +0.05342
+     - +0.05342
+     - +0.05342
+   * - integ2 settle_transfer
+     - 5.1e-07
+     - 6.3e-07
+     - 2.9e-07
+     - 4.0e-07
+   * - integ3 ratio from integ2
+     - +0.08180
+     - +0.08180
+     - +0.08180
+     - +0.08179
+   * - integ3 ratio from integ4
+     - -0.06362
+     - -0.06362
+     - -0.06362
+     - -0.06362
+   * - integ3 ratio from vref
+     - +0.06362
+     - +0.06362
+     - +0.06362
+     - +0.06362
+   * - integ3 settle_transfer
+     - 5.8e-07
+     - 5.9e-07
+     - 4.5e-07
+     - 7.0e-07
+   * - integ4 ratio from integ3
+     - +0.18596
+     - +0.18596
+     - +0.18597
+     - +0.18595
+   * - integ4 ratio from integ4
+     - -0.16272
+     - -0.16271
+     - -0.16273
+     - -0.16270
+   * - integ4 ratio from vref
+     - +0.16272
+     - +0.16271
+     - +0.16272
+     - +0.16271
+   * - integ4 settle_transfer
+     - 8.2e-07
+     - 6.1e-07
+     - 5.8e-07
+     - 7.4e-07
+
+The ratios of integ2 to integ4 agree with their capacitor unit counts within
+0.05%, and those of the drawn integ1 within 0.3% (its own charge bench reads
+0.15 to 0.20% for the largest branch error). The settling residues are under
+1e-6 except integ1's. Its fit is
+disturbed by about 0.4 mV at its output when the reference plates swing in
+the hold phase before the step, a coupling of the drawn layout that the
+schematic integrators do not show (fit residual 375 uV against 0.02 uV), so
+its residue of about -1e-4 is an upper bound rather than a settling figure.
 
 The model carries the full frequency response (section 4.2) and the noise
 comparison of the two capacitor sets, which uses kT/C of every switched
@@ -505,14 +665,48 @@ branch at the corner's temperature through each branch's noise transfer,
 taken from the model's own charge responses. The noise comparison is
 below; it is an estimate of sampled noise only.
 
-@NOISE@
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+   * - Model, assigned set (uVrms)
+     - 163.2
+     - 188.0
+     - 143.9
+     - 188.0
+   * - Model, single-unit set (uVrms)
+     - 168.2
+     - 193.7
+     - 148.2
+     - 193.7
+   * - Model, advantage (dB)
+     - 0.26
+     - 0.26
+     - 0.26
+     - 0.26
+   * - Schematic .noise, advantage (dB)
+     - 0.23
+     - 0.23
+     - 0.23
+     - 0.23
+
+The model's noise figures come from the parameter files of the release run's model
+bench, run again through tools/model.py (``noise_uvrms``); the bench itself
+prints the advantage. They hold sampled kT/C alone, so they sit under the
+schematic estimate of section 4.1, which adds the OTAs' thermal and flicker
+noise. The ladder equations of the design give 188 and 194 uVrms at 125 C,
+a 0.26 dB advantage.
 
 7. Sequencer implementation
 ===========================
 
 The sequencer is synthesised to sg13g2_stdcell and taken through the kit's
 stock OpenROAD flow by flow/config.mk (``make flow``, or the flow bench of
-signoff). The block's figures from the CI run are listed below. The slack is
+signoff). The block's figures from the release run are listed below. The slack is
 the worse of setup and hold, each corner loaded alone in OpenSTA on the
 routed design with its extracted parasitics and a 5% derate.
 
@@ -523,13 +717,13 @@ routed design with its extracted parasitics and a 5% derate.
      - Value
      - Limit
    * - Routing violations after detailed routing
-     - @FV@
+     - 0
      - 0
    * - Worst slack at the slow corner, 1.08 V, 125 C (ns)
-     - @FS@ (hold; setup 399.0)
+     - 0.468 (hold; setup 399.0)
      - 0 or more
    * - Worst slack at the fast corner, 1.32 V, -40 C (ns)
-     - @FF@ (hold; setup 399.6)
+     - 0.195 (hold; setup 399.6)
      - 0 or more
    * - Standard cells, of them flip-flops
      - 128, 22 (fill cells not counted)
@@ -553,8 +747,9 @@ under Icarus Verilog, which counts every output bit that is unknown after
 reset. The testbench makes 757 checks, among them each integrator's step
 against the model within 1%, a start pulsed during a run and two runs cut by
 rst_n; the reset test checks the eight output bits in three phases. The
-release run gives @LG@. The planted slip, the late-launch select taken from
-test_sel[1] in place of test_sel[0], is caught with 73 failures.
+release run gives failures = 0 and reset_unknowns = 0. The planted slip, the
+late-launch select taken from test_sel[1] in place of test_sel[0], is caught
+with 73 failures.
 
 8. integ1 layout
 ================
@@ -619,7 +814,13 @@ with its reason, and CI prints that list.
      - the whole-filter runs take more than the 200 core-minutes aimed at
        (doc/runtime.rst)
    * - noise advantage, stretch
-     - 0.23 dB in schematic .noise and @NA_TT@ dB in the model against 3 dB;
+     - 0.23 dB in schematic .noise and 0.26 dB in the model against 3 dB;
        printed unmet, gates nothing
 
-@RELEASE_DS@
+``signoff run signoff/integ1.toml --release`` passes with nothing open
+(SIGNOFF PASS). ``signoff run signoff/tapir_ladder.toml --release`` on
+commit 3077680 ends in SIGNOFF FAIL: lock and the three planted faults pass,
+and 34 of the 35 items of spec pass, the one left being bootsw_stress, which
+is pending and which a release may not leave open. It took 90 minutes on 8
+cores. The release cannot pass while signoff/pending holds rows; the row
+release_tapir_ladder records this verdict there.

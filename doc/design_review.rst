@@ -42,8 +42,8 @@ test or run exists and passes now.
        phi1 and is held in phi2, where the ADC and the benches sample it.
      - ``test_phasing_known_answer`` (20.00 kHz against 20.91 kHz); the
        response bench at every corner
-     - test passes; whole-filter response 20.075 to 20.083 kHz at the four
-       corners (CI)
+     - test passes; whole-filter response 20.082 to 20.088 kHz at the four
+       corners (release run of 3077680)
    * - R2
      - The DTFT of raw step samples gives +50 dB at 1 kHz and f3db near
        0.9 kHz on the ideal ladder.
@@ -66,7 +66,10 @@ test or run exists and passes now.
        slowest corner, before its baseline strobe.
      - selftest prints each integrator's output common mode at injection;
        the logic bench checks the wait count
-     - @R3@
+     - run; output common mode at injection 3.5 to 8.3 mV at tt, -2.4 to
+       14.3 mV over the corners and 7.0 to 32.4 mV in the three mismatch
+       samples, against 50 mV (release run of 3077680); logic bench
+       passes
    * - R4
      - The corners never pair vddd 1.08 V with vdd 3.6 V, where a shifter
        sized for the locked corners stops clk or sticks rst.
@@ -105,10 +108,11 @@ test or run exists and passes now.
      - Windows cut to what the slowest pole needs; faults aim at short
        benches; a CI table of runs, periods and seconds per period is kept.
      - the run-time record
-     - the last CI took 352 core-minutes of whole-filter runs and 51
-       minutes on 8 cores, with integ1 extracted; one selftest run stopped
-       there and ends after its deck's fix; the 12 us slice costs 7.13 s a
-       period against 5 on the machine of that CI (pending, runtime_budget)
+     - the CI of the run-time table took 352 core-minutes of whole-filter
+       runs and 51 minutes on 8 cores; the self-test and model benches
+       added since take 237 core-minutes more, and the release run of
+       3077680 took 90 minutes on 8 cores; the 12 us slice costs 7.13 s a
+       period against 5 (pending, runtime_budget)
    * - R8
      - A 64 dBc spur is 0.25 mV a side, below the error that default ngspice
        tolerances allow on the integrator nodes.
@@ -149,7 +153,9 @@ test or run exists and passes now.
        integ4, so it covers the whole sampling phase.
      - selftest bench, driven by the sequencer; the logic bench checks the
        launch edge of every step and strobe
-     - @S1@
+     - run; every step within -0.12 to 0.003% of the model at the corners
+       and within -0.42 to 0.47% in the three mismatch samples (release
+       run of 3077680); logic bench passes
    * - S2
      - Without a baseline strobe before the step, an output offset of 7 mV
        reads as a +5.2% step error at 2.7 V.
@@ -157,7 +163,8 @@ test or run exists and passes now.
      - The self-test strobes the test port one period before the step and
        compares the difference with the prediction.
      - selftest bench; a project row with mismatch samples
-     - met under the three samples: -0.47 to 0.74% (CI)
+     - met under the three samples: -0.42 to 0.47% (release run of
+       3077680)
    * - S3
      - If the kit's deck omits or misjudges LU.b or a wide-metal spacing rule,
        a drawn integ1 with such a fault reports zero DRC errors.

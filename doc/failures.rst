@@ -498,5 +498,5 @@ The selftest and model benches first ran their block runs beside the
 whole-filter run, two processes in one of signoff's jobs. With every core
 busy, the machine held over twenty runs at once, and three corners of the
 self-test passed their 50 minutes and were stopped. Each bench now makes its
-runs one after the other, and their limits are 120 and 90 minutes, about
-three times the slowest run measured with every core busy.
+runs one after the other, and their limits are 120 and 90 minutes. The
+self-test at tt had taken 20 minutes with every core busy.

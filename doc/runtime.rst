@@ -430,6 +430,17 @@ so the extracted integ1 costs no measurable time. The whole CI took 51
 minutes on 8 cores, within the 90 allowed. runtime_budget stays in
 signoff/pending with these figures.
 
+The sequencer-driven self-test (92 periods and its block runs, in place of
+48 periods) and the model bench (the response deck's 61 periods and the same
+block runs at each corner, and again under the integ3 fault) came in after
+that CI. In the release run of commit 3077680 their runs without the fault
+took 237 core-minutes, read from the times of the files in their run
+folders: 116 for the self-test at the four corners, 34 for its three
+mismatch samples and 87 for the model bench. The whole release run of
+signoff/tapir_ladder.toml took 90 minutes on 8 cores, as long as the 90
+minutes allowed for the whole CI before the CI's tests and integ1's run are
+added. Their runs are not yet in the table above.
+
 5. Step limit doubled
 =====================
 
@@ -487,4 +498,6 @@ below compares their figures with the CI's (20 ns), all from the schematic.
      - 0.002
 
 Every change is far inside the margin of its row. The gain at 1 kHz moves
-most against its size: 0.03 dB, against the 0.5 dB allowed.
+most against its size: 0.03 dB, against the 0.5 dB allowed. The self-test
+deck driven by the sequencer, and the model bench's runs, came after these
+runs and have not been made with the doubled limit.

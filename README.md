@@ -27,9 +27,9 @@ doc/datasheet.rst.
 
 ## Results
 
-The table below gives every figure measured so far, from the release run of commit @REL@
-(`signoff run signoff/tapir_ladder.toml --release` on a clean clone, after `make caps layout
-pytest`), in which every transient ran with integ1 extracted from its layout and integ2 to integ4
+The table below gives every figure measured so far, from the release run of commit 3077680
+(`signoff run signoff/tapir_ladder.toml --release` on a clean clone, after `make caps
+layout`), in which every transient ran with integ1 extracted from its layout and integ2 to integ4
 as schematics. The datasheet (doc/datasheet.rst) gives the same figures with the schematic and
 model views beside them. The source column says what each figure was simulated on: "whole,
 integ1 extracted" is that mix, "whole, schematic" the noise and stability benches, which open each
@@ -48,17 +48,17 @@ tt. Rows still open are in signoff/pending.
 | output noise 20 Hz to 20 kHz (uVrms) | 300 or less | whole, schematic | 172.8 | 191.0 | 144.6 | 210.5 | |
 | supply current, vdd and vddd (uA) | 560 or less | whole, integ1 extracted | 325.6 | | | | |
 | start-up to 50 mV of vcm (us) | 50 or less | whole, integ1 extracted | 11.75 | 11.75 | 11.75 | 12.75 | |
-| self-test step against the model's prediction (%) | -5 to 5 | whole, integ1 extracted, and model | @ST_TT@ | @ST_SH@ | @ST_SC@ | @ST_FH@ | @ST_MM@ (3 samples) |
-| model gain at 10 kHz less the transistors' (dB) | -0.2 to 0.2 | model and whole, integ1 extracted | @GE_TT@ | @GE_SH@ | @GE_SC@ | @GE_FH@ | |
-| model f3db (kHz) | 19.4 to 20.6 (project row) | model | @MF_TT@ | @MF_SH@ | @MF_SC@ | @MF_FH@ | |
+| self-test step against the model's prediction (%) | -5 to 5 | whole, integ1 extracted, and model | -0.108 to -0.005 | -0.097 to 0.003 | -0.097 to -0.001 | -0.117 to -0.001 | -0.418 to 0.468 (3 samples) |
+| model gain at 10 kHz less the transistors' (dB) | -0.2 to 0.2 | model and whole, integ1 extracted | -0.001 | -0.013 | -0.011 | +0.003 | |
+| model f3db (kHz) | 19.4 to 20.6 (project row) | model | 20.095 | 20.092 | 20.094 | 20.096 | |
 | OTA loop phase margin (deg) | 60 or more | whole, schematic | 70.8 | 72.2 | 70.7 | 71.3 | |
 | CMFB loop phase margin (deg) | 45 or more | whole, schematic | 69.8 | 68.7 | 68.9 | 70.2 | |
 | output offset, no trim (mV) | stretch | whole, integ1 extracted | | | | | sigma 6.57 (5 samples) |
 | noise advantage of the assigned set (dB) | 3 or more (stretch) | whole, schematic | 0.23 | 0.23 | 0.23 | 0.23 | |
-| noise advantage of the assigned set (dB) | 3 or more (stretch) | model | @NA_TT@ | @NA_SH@ | @NA_SC@ | @NA_FH@ | |
-| self-test output common mode at injection (mV) | -50 to 50 | whole, integ1 extracted | @CM_TT@ | @CM_SH@ | @CM_SC@ | @CM_FH@ | |
-| sequencer testbench failures / unknown outputs after reset | 0 / 0 | logic (Verilator, Icarus) | @LOGIC_TT@ | | | | |
-| sequencer routing violations / slack slow / slack fast (ns) | 0 / 0 or more / 0 or more | flow (OpenROAD) | @FLOW_TT@ | | | | |
+| noise advantage of the assigned set (dB) | 3 or more (stretch) | model | 0.26 | 0.26 | 0.26 | 0.26 | |
+| self-test output common mode of integ4 at injection (mV) | -50 to 50 | whole, integ1 extracted | 4.60 | 0.25 | 7.33 | 0.55 | 8.03 to 18.69 (3 samples) |
+| sequencer testbench failures / unknown outputs after reset | 0 / 0 | logic (Verilator, Icarus) | 0 / 0 | | | | |
+| sequencer routing violations / slack slow / slack fast (ns) | 0 / 0 or more / 0 or more | flow (OpenROAD) | 0 / 0.468 / 0.195 | | | | |
 | integ1 branch charge gain against its unit counts (%) | -0.5 to 0.5 | integ1 extracted | 0.172 | 0.148 | 0.149 | 0.198 | |
 | integ1 area (um2) | about 20,000 (budget) | integ1 layout | 60,702 (missed) | | | | |
 | clkgen non-overlap / advance (ns), both ends of vdd | 10 / 5 or more | block | 16.6 / 13.5 | 21.7 / 17.6 | 12.5 / 10.7 | 19.7 / 15.9 | |
@@ -79,12 +79,15 @@ tools/capassign.py assign design/ladder.toml`, run by `make test`): the rounded 
 the same total, a 0.26 dB advantage.
 
 Three figures miss: the bootstrap's margin to vdd (clock feedthrough takes one device 10 mV over
-vdd), integ1's area (its straps take more than half of it, doc/layout.rst) and the noise
-advantage, a stretch row that this ladder's spread cannot reach (doc/design_review.rst, R10).
-@RELEASE@ The run-time record (doc/runtime.rst) lists each run and its cost, which is still over
-the budget. Every block bench also ran once at the crossings of supply, temperature and passive
-corners that the locked corners leave out (`make crossings`, doc/crossings.rst), where only the
-bootstrap's margin misses.
+vdd), integ1's area (its straps take more than half of it, doc/layout.rst) and the noise advantage,
+a stretch row that this ladder's spread cannot reach (doc/design_review.rst, R10). `signoff run
+signoff/integ1.toml --release` passes (SIGNOFF PASS, nothing open). `signoff run
+signoff/tapir_ladder.toml --release` on commit 3077680 ends in SIGNOFF FAIL: every check passes but
+spec's bootsw_stress, which is pending and which a release may not leave open; it cannot pass while
+signoff/pending holds rows, and the row release_tapir_ladder records the verdict there. The run-time
+record (doc/runtime.rst) lists each run and its cost, which is still over the budget. Every block
+bench also ran once at the crossings of supply, temperature and passive corners that the locked
+corners leave out (`make crossings`, doc/crossings.rst), where only the bootstrap's margin misses.
 
 ## Commands
 

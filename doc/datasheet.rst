@@ -78,7 +78,8 @@ shifted to vdd inside the blocks that use them.
    * - ibias
      - in
      - 10 uA
-     - reference current into an NMOS diode
+     - reference current into two stacked NMOS diodes, so the pin sits two
+       gate-source voltages above vss
    * - clk
      - in
      - vddd
@@ -248,7 +249,7 @@ is an estimate.
      -
      -
      -
-   * - Start-up to 50 mV of vcm (us)
+   * - Start-up to 50 mV of vcm from the start of a 10 us supply ramp (us)
      - 50 or less
      - extracted
      - 11.75
@@ -280,7 +281,7 @@ is an estimate.
      - -0.097 to -0.001
      - -0.117 to -0.001
      - -0.418 to 0.468 (3 samples)
-   * - Self-test output common mode at injection, integ4 (mV)
+   * - Self-test output common mode at the baseline strobe, integ4 (mV)
      - -50 to 50
      - extracted
      - 4.60
@@ -502,7 +503,7 @@ prediction. The table below gives the steps and errors of the release run.
      - -0.001
      - -0.001
      - 0.096 to 0.235
-   * - output common mode at injection, against vcm (mV)
+   * - output common mode at the baseline strobe, against vcm (mV)
      -
      -
      - 3.48 to 8.32
@@ -510,6 +511,9 @@ prediction. The table below gives the steps and errors of the release run.
      - 6.68 to 14.30
      - -2.04 to 0.55
      -
+
+At the step strobe, integ1's common mode falls further below vcm, because its
+drawn common-mode sense node couples more to on than to op.
 
 The predictions change with vdd, because the reference charge is Cref vdd;
 at 2.7 V they are 2.7/3.3 of those at tt.

@@ -64,12 +64,12 @@ test or run exists and passes now.
      - rst shorts the integrating capacitors only. The sequencer waits 15
        clocks after rst falls, longer than the 12.75 us start-up at the
        slowest corner, before its baseline strobe.
-     - selftest prints each integrator's output common mode at injection;
-       the logic bench checks the wait count
-     - run; output common mode at injection 3.5 to 8.3 mV at tt, -2.4 to
-       14.3 mV over the corners and 7.0 to 32.4 mV in the three mismatch
-       samples, against 50 mV (release run of 3077680); logic bench
-       passes
+     - selftest prints each integrator's output common mode at the
+       baseline strobe; the logic bench checks the wait count
+     - run; output common mode at the baseline strobe 3.5 to 8.3 mV at
+       tt, -2.4 to 14.3 mV over the corners and 7.0 to 32.4 mV in the
+       three mismatch samples, against 50 mV (release run of 3077680);
+       logic bench passes
    * - R4
      - The corners never pair vddd 1.08 V with vdd 3.6 V, where a shifter
        sized for the locked corners stops clk or sticks rst.
@@ -275,3 +275,28 @@ run in CI at every corner and under every locked sample with the one setting
 of benches/harness.inc, and every run ends. Every binding row that they
 judge is met there (README, results); the figures and the cost of each run
 are in the run-time record.
+
+5. Review of the datasheet
+==========================
+
+A reading of the datasheet against the runs behind its figures found the
+case below, listed in the form of section 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 20 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - D1
+     - Common mode given at injection, start-up without its supply ramp,
+       ibias as one diode.
+     - low
+     - Each statement names its condition: baseline strobe, 10 us ramp, two
+       stacked diodes.
+     - selftest and startup benches
+     - mended in the documents

@@ -47,7 +47,7 @@ tt. Rows still open are in signoff/pending.
 | SFDR, 10 kHz at 1.6 Vppd (dB) | 64 or more | whole, integ1 extracted | 81.43 | 82.03 | 81.82 | 82.97 | 81.26 to 81.68 (3 samples) |
 | output noise 20 Hz to 20 kHz (uVrms) | 300 or less | whole, schematic | 172.8 | 191.0 | 144.6 | 210.5 | |
 | supply current, vdd and vddd (uA) | 560 or less | whole, integ1 extracted | 325.6 | | | | |
-| start-up to 50 mV of vcm (us) | 50 or less | whole, integ1 extracted | 11.75 | 11.75 | 11.75 | 12.75 | |
+| start-up to 50 mV of vcm from the start of a 10 us supply ramp (us) | 50 or less | whole, integ1 extracted | 11.75 | 11.75 | 11.75 | 12.75 | |
 | self-test step against the model's prediction (%) | -5 to 5 | whole, integ1 extracted, and model | -0.108 to -0.005 | -0.097 to 0.003 | -0.097 to -0.001 | -0.117 to -0.001 | -0.418 to 0.468 (3 samples) |
 | model gain at 10 kHz less the transistors' (dB) | -0.2 to 0.2 | model and whole, integ1 extracted | -0.001 | -0.013 | -0.011 | +0.003 | |
 | model f3db (kHz) | 19.4 to 20.6 (project row) | model | 20.095 | 20.092 | 20.094 | 20.096 | |
@@ -56,7 +56,7 @@ tt. Rows still open are in signoff/pending.
 | output offset, no trim (mV) | stretch | whole, integ1 extracted | | | | | sigma 6.57 (5 samples) |
 | noise advantage of the assigned set (dB) | 3 or more (stretch) | whole, schematic | 0.23 | 0.23 | 0.23 | 0.23 | |
 | noise advantage of the assigned set (dB) | 3 or more (stretch) | model | 0.26 | 0.26 | 0.26 | 0.26 | |
-| self-test output common mode of integ4 at injection (mV) | -50 to 50 | whole, integ1 extracted | 4.60 | 0.25 | 7.33 | 0.55 | 8.03 to 18.69 (3 samples) |
+| self-test output common mode of integ4 at the baseline strobe (mV) | -50 to 50 | whole, integ1 extracted | 4.60 | 0.25 | 7.33 | 0.55 | 8.03 to 18.69 (3 samples) |
 | sequencer testbench failures / unknown outputs after reset | 0 / 0 | logic (Verilator, Icarus) | 0 / 0 | | | | |
 | sequencer routing violations / slack slow / slack fast (ns) | 0 / 0 or more / 0 or more | flow (OpenROAD) | 0 / 0.468 / 0.195 | | | | |
 | integ1 branch charge gain against its unit counts (%) | -0.5 to 0.5 | integ1 extracted | 0.172 | 0.148 | 0.149 | 0.198 | |

@@ -441,6 +441,64 @@ signoff/tapir_ladder.toml took 90 minutes on 8 cores, as long as the 90
 minutes allowed for the whole CI before the CI's tests and integ1's run are
 added. Their runs are not yet in the table above.
 
+The CI of commit b0fc8dc took 95 minutes on 8 cores on a clean clone, and
+84 minutes (5,052 s) as it landed. The CI of commit ceb8d5a, which changed
+documents only, took 158 minutes on a clean clone with an empty HOME, on 8
+cores of a later machine: 135 minutes for the spec check of
+signoff/tapir_ladder.toml and 19 for its faults. That is over the 120
+minutes in which a landing's CI must end. Its whole-filter runs took 967
+core-minutes: ngspice's elapsed time, and for the selftest, startup and
+model runs, which hold more than one ngspice run or print no statistics, the
+time from the creation of the run folder to its last write. The table below
+splits them by bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Core-minutes
+     - Seconds a period
+   * - response
+     - 9
+     - 114
+     - 11.2 to 13.3
+   * - sfdr
+     - 7
+     - 405
+     - 13.7 to 14.5
+   * - offset
+     - 5
+     - 60
+     - 10.9 to 13.2
+   * - idd
+     - 1
+     - 5
+     - 13.6
+   * - startup
+     - 4
+     - 62
+     - 14.4 to 18.0
+   * - selftest, four corners
+     - 4
+     - 157
+     -
+   * - selftest, three samples
+     - 3
+     - 55
+     -
+   * - model
+     - 4
+     - 111
+     -
+
+The runs of the earlier table took 645 core-minutes here against 352, 1.8
+times as long. On the same machine otherwise idle, the 12 us slice of
+section 1 took 93.7 s for 18,455 iterations, 5.07 ms an iteration against
+the 4.22 ms of section 1. Idle, it is 10% slower a period than the machine of
+the earlier table; with all eight cores busy it is 1.8 times as slow, where
+that machine lost almost nothing. runtime_budget stays in signoff/pending.
+
 5. Step limit doubled
 =====================
 

@@ -298,5 +298,5 @@ case below, listed in the form of section 2.
      - low
      - Each statement names its condition: baseline strobe, 10 us ramp, two
        stacked diodes.
-     - selftest and startup benches
+     - selftest and startup benches; the bias netlist
      - mended in the documents

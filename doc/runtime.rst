@@ -495,9 +495,10 @@ splits them by bench.
 The runs of the earlier table took 645 core-minutes here against 352, 1.8
 times as long. On the same machine otherwise idle, the 12 us slice of
 section 1 took 93.7 s for 18,455 iterations, 5.07 ms an iteration against
-the 4.22 ms of section 1. Idle, it is 10% slower a period than the machine of
-the earlier table; with all eight cores busy it is 1.8 times as slow, where
-that machine lost almost nothing. runtime_budget stays in signoff/pending.
+the 4.22 ms of section 1: idle, it is 10% slower a period than the machine
+of the earlier table, so most of the 1.8 comes from all eight cores being
+busy, where that machine lost almost nothing. runtime_budget stays in
+signoff/pending.
 
 5. Step limit doubled
 =====================

@@ -10,7 +10,6 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -27,6 +26,11 @@ VSTEP = 0.2
 REF_PERIOD = 18
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ERROR = re.compile(r"(?i)^\s*(error|fatal)|timestep too small|singular matrix|no such vector")
+
+
+# The kit's .spiceinit leaves ngspice its default threads and progress lines;
+# signoff counts a bench as one core, so each run takes one thread.
+ONE_THREAD = "set num_threads=1\nset norefvalue\n"
 
 
 class BenchError(Exception):
@@ -69,7 +73,7 @@ def environment():
     env = dict(os.environ)
     if not (workdir / ".spiceinit").exists():
         kit = Path(env.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-        shutil.copy(kit / ".spiceinit", workdir / ".spiceinit")
+        (workdir / ".spiceinit").write_text(ONE_THREAD + (kit / ".spiceinit").read_text())
         env["PDK"] = "ihp-sg13g2"
     try:
         vdd, temp = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"])
@@ -244,6 +248,15 @@ def block_parameters(workdir, env, header, netlist, vdd, temp):
     gain = ota_gain(workdir, env, header, netlist)
     fits = {stage: integrator(stage, workdir, env, header, netlist, vdd) for stage in STAGES}
     return gain, fits, parameters(gain, fits, vdd, temp)
+
+
+def fitted_model(workdir, env, header, netlist, vdd, temp, periods):
+    """The block runs, the model built with their parameters, and its impulse response."""
+    gain, fits, params = block_parameters(workdir, env, header, netlist, vdd, temp)
+    model.write_params(workdir / "model.params", params)
+    exe = model.build(workdir / "model_build")
+    h_model = model.response(exe, params, workdir / "model_run", periods)
+    return gain, fits, params, exe, h_model
 
 
 def print_blocks(gain, fits, params):

@@ -46,18 +46,15 @@ def transistor_response(workdir, env, header, netlist):
 
 def main():
     workdir, env, header, netlist, vdd, temp = blocks.environment()
-    gain, fits, params = blocks.block_parameters(workdir, env, header, netlist, vdd, temp)
+    gain, fits, params, exe, h_model = blocks.fitted_model(workdir, env, header, netlist, vdd, temp,
+                                                           response_post.IMPULSE_LENGTH)
     h_transistors = transistor_response(workdir, env, header, netlist)
 
     single = dict(params)
     for name, value in model.nominal_params(vdd, temp_c=temp, single=True).items():
         if name.endswith(".cint_f"):
             single[name] = value
-    model.write_params(workdir / "model.params", params)
     model.write_params(workdir / "single.params", single)
-
-    exe = model.build(workdir / "model_build")
-    h_model = model.response(exe, params, workdir / "model_run", response_post.IMPULSE_LENGTH)
     gain_model = measure.gain_db(h_model, FREQ_HZ, FCLK_HZ)
     gain_transistors = measure.gain_db(h_transistors, FREQ_HZ, FCLK_HZ)
     advantage = model.noise_advantage_db(exe, params, single, workdir / "model_noise")

@@ -29,7 +29,6 @@ import json
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -496,7 +495,9 @@ def environment():
     env = dict(os.environ)
     if not env.get("SPICE_USERINIT_DIR") and not (workdir / ".spiceinit").exists():
         kit = Path(env.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-        shutil.copy(kit / ".spiceinit", workdir / ".spiceinit")
+        # one thread a run, as in signoff's own runs
+        init = "set num_threads=1\nset norefvalue\n" + (kit / ".spiceinit").read_text()
+        (workdir / ".spiceinit").write_text(init)
         env["PDK"] = "ihp-sg13g2"
     return workdir, env
 

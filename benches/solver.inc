@@ -13,3 +13,10 @@
 .param tmax  = 20n
 .option method=gear reltol=2e-3 trtol=3 rshunt=1e12 klu
 
+* ngspice lowers trtol to 1 in any deck that holds an XSPICE device (the
+* selftest deck's sequencer and bridges) unless xtrtol is set; this keeps the
+* same trtol there. It changes nothing in a deck without XSPICE devices.
+.control
+set xtrtol=3
+.endc
+

@@ -35,7 +35,11 @@ rts1  ts1x test_sel1 1k
 vtst  tstx 0 0
 rtst  tstx test_step 1k
 
-.param tstop = 60u
+* The record ends at 30 us, over twice the slowest start-up measured (12.75 us
+* at ff_hot). The post script fails a run whose record ends unsettled, so a
+* start-up between 28 and 50 us fails this bench although it would meet the
+* 50 us limit; it can never pass a start-up that misses it.
+.param tstop = 30u
 .tran {tmax} {tstop} uic
 .control
 save v(vcm) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.x3p) v(xdut.x3n) v(voutp) v(voutn)

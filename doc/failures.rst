@@ -487,9 +487,7 @@ took steps of about half a nanosecond from the end of the vdd ramp on and
 reached 6 us in 30 minutes, while the other corners ran at their usual
 pace. The cause was not found. The buffers were taken out, and the
 sequencer's outputs leave through the bridges' 2 ns edges and 1 kOhm, as the
-tester's sources did before. Note that ngspice lowers trtol to 1 for the
-whole deck once it holds an XSPICE device, so the self-test runs with a
-tighter setting than benches/solver.inc gives.
+tester's sources did before.
 
 6.6 Command benches that took two cores
 ---------------------------------------
@@ -500,3 +498,27 @@ busy, the machine held over twenty runs at once, and three corners of the
 self-test passed their 50 minutes and were stopped. Each bench now makes its
 runs one after the other, and their limits are 120 and 90 minutes. The
 self-test at tt had taken 20 minutes with every core busy.
+
+6.7 Command benches on ngspice's default threads
+------------------------------------------------
+
+The command benches (selftest, model and noise) copied the kit's .spiceinit
+into their run folders. It leaves ngspice its default threads and prints a
+progress line for every step, where signoff's own runs set one thread. The
+model bench at tt took 23.6 minutes of processor time in 15.4 minutes, so
+each of its runs held about one and a half cores where signoff counted one,
+and with every core busy the machine held more threads than cores. The
+benches now write the kit's .spiceinit with ``set num_threads=1`` and ``set
+norefvalue`` ahead of it.
+
+6.8 Self-test deck on a tighter step control
+--------------------------------------------
+
+ngspice lowers trtol to 1 for the whole deck once it holds an XSPICE device,
+so the self-test deck, with its sequencer under d_cosim and its bridges, ran
+on a tighter step control than benches/solver.inc gives every other
+whole-filter deck. Run side by side at tt on a busy machine, the deck's
+whole-filter run took 22 minutes with trtol 1 and 17 with trtol 3, and the
+four step errors moved by at most 0.006% and integ4's common mode by
+0.06 mV. solver.inc now sets the control variable xtrtol to 3, which ngspice
+applies to such decks in place of 1.

@@ -109,9 +109,11 @@ a method shown against a long record at tt (section 3).
      - reset until 5 us, 12 periods before the step, 41 after it; the
        difference equation is identified by an output-error fit
    * - sfdr
-     - 246
-     - the tone from reset release, one settled tone period (100 samples)
-       from period 145, read by a plain DFT
+     - 206
+     - the tone from reset release with a 60-period preamble that starts it
+       on the rounded ladder's settled orbit (tools/preamble.py), one
+       settled tone period (100 samples) from period 105, read by a plain
+       DFT
    * - offset
      - 58
      - reset until 5 us, 50 periods sampled in phi2; the final value of a
@@ -124,9 +126,12 @@ a method shown against a long record at tt (section 3).
    * - model
      - 61
      - the response bench's record, and the same block runs
+   * - modelfit
+     - none
+     - the same block runs alone
    * - startup
-     - 60
-     - 10 us supply ramp and the 50 us limit
+     - 30
+     - 10 us supply ramp; a record that ends unsettled fails the run
    * - idd
      - 20
      - 10 periods averaged after 10 of reset and settling
@@ -204,8 +209,18 @@ samples, so the CI method stands under mismatch and the long method is used
 without it only.
 
 Fitting the start-up modes out of a short SFDR record failed on the ideal
-ladder with 1 uV of noise (doc/failures.rst, section 3.5), so the sfdr deck
-keeps its long record.
+ladder with 1 uV of noise (doc/failures.rst, section 3.5). The sfdr deck
+shortens its record in another way: it removes most of the ringing before
+the record starts. A tone switched on at reset release leaves the filter's
+modes ringing with about its own amplitude; on the rounded ladder, the
+ringing left in one tone period from 100 periods after the start is 67 dB
+below the tone, and 85 dB only after 140. The deck adds to the tone's first
+60 input samples the smallest correction, under 9% of the amplitude, that
+takes the rounded ladder's state to the settled tone's (tools/preamble.py,
+which writes benches/sfdr_preamble.inc; ``make caps`` checks that the
+committed file is its output). Its tests hold the ringing from sample 100
+more than 85 dB below the tone with every charge ratio 1% off, and the
+settling of 40 mV of offset from reset as well.
 
 The sfdr deck's tolerances were checked by the two runs of the design
 review's R8, both at tt on the schematic with the present circuit and the

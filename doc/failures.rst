@@ -357,6 +357,35 @@ offset's settling stays out of it; it has been the CI method since the
 short records came in. The differenced step is kept only for the long
 record at tt without mismatch, where there is no offset to settle.
 
+3.8 SFDR read on the start-up ringing
+-------------------------------------
+
+The sfdr deck starts its tone plainly at reset release and reads one tone
+period from 140 periods later. The release run read 81.3 to 83.0 dBc, and
+that was taken for the filter's distortion. On the rounded ladder alone, the
+ringing that the tone's start leaves in that record is about 85 dB below the
+tone, within a few dB of those figures.
+
+A preamble was tried: the smallest correction, under 9% of the amplitude,
+added to the tone's first 60 input samples so that the rounded ladder's
+state reaches the settled tone's. On the ladder's equations it removes the
+ringing; on the transistors at tt, one tone period read anywhere from period
+85 to period 205 of a 306 us run gave 97.1 to 97.7 dBc, with the third
+harmonic the largest spur. The plain start's figures are therefore the
+ringing, not the distortion, and understate the SFDR by about 15 dB; they
+pass the 64 dBc limit all the same. The design review's numerical-floor run
+at -30 dBFS read the same ringing, scaled with the tone, so it bounds the
+solver's floor from above.
+
+The preamble was withdrawn. Held as steps between samples, it made each
+period of its first 60 at ff_hot cost about three times the Newton
+iterations (148,973 against 46,185 for the first 30 us), and in CI the
+ff_hot run passed its 75 minutes and was stopped. Placing the steps on the
+clock's rising edge, where the solver already restarts, did not help: that
+run of the first 30 us had not ended after twice the plain run's time. The
+deck keeps the plain start and its long record until a preamble that ff_hot
+runs at the usual pace is found.
+
 4. Still open
 =============
 

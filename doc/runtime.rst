@@ -109,11 +109,9 @@ a method shown against a long record at tt (section 3).
      - reset until 5 us, 12 periods before the step, 41 after it; the
        difference equation is identified by an output-error fit
    * - sfdr
-     - 206
-     - the tone from reset release with a 60-period preamble that starts it
-       on the rounded ladder's settled orbit (tools/preamble.py), one
-       settled tone period (100 samples) from period 105, read by a plain
-       DFT
+     - 246
+     - the tone from reset release, one tone period (100 samples) from
+       period 145, read by a plain DFT
    * - offset
      - 58
      - reset until 5 us, 50 periods sampled in phi2; the final value of a
@@ -209,18 +207,43 @@ samples, so the CI method stands under mismatch and the long method is used
 without it only.
 
 Fitting the start-up modes out of a short SFDR record failed on the ideal
-ladder with 1 uV of noise (doc/failures.rst, section 3.5). The sfdr deck
-shortens its record in another way: it removes most of the ringing before
-the record starts. A tone switched on at reset release leaves the filter's
-modes ringing with about its own amplitude; on the rounded ladder, the
-ringing left in one tone period from 100 periods after the start is 67 dB
-below the tone, and 85 dB only after 140. The deck adds to the tone's first
-60 input samples the smallest correction, under 9% of the amplitude, that
-takes the rounded ladder's state to the settled tone's (tools/preamble.py,
-which writes benches/sfdr_preamble.inc; ``make caps`` checks that the
-committed file is its output). Its tests hold the ringing from sample 100
-more than 85 dB below the tone with every charge ratio 1% off, and the
-settling of 40 mV of offset from reset as well.
+ladder with 1 uV of noise (doc/failures.rst, section 3.5), so the sfdr deck
+keeps its long record. A preamble that starts the tone on the rounded
+ladder's settled orbit was tried in its place and withdrawn (doc/failures.rst,
+section 3.8). Its runs showed that the long record is not settled either:
+with the preamble, one tone period read anywhere from period 85 to period
+205 of a 306 us run at tt (``--at tstop=306u``, integ1 extracted) gave 97.1
+to 97.7 dBc, with the third harmonic the largest spur, where the plain start
+reads 81.90 dBc from period 145. The difference is the start-up ringing
+left in the plain start's record, 85 dB below the tone on the rounded
+ladder alone, so the sfdr row's figures understate the SFDR by about 15 dB. The CI of commit
+65a76a2, which held the preamble, read the figures in the table below from
+period 105; its ff_hot run passed its 75 minutes and was stopped.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - SFDR, preamble, from period 105 (dBc)
+     - Largest spur
+   * - tt
+     - 97.67
+     - harmonic 3
+   * - ss_hot
+     - 101.63
+     - harmonic 2
+   * - ss_cold
+     - 88.28
+     - harmonic 3
+   * - tt sample 1
+     - 103.26
+     - harmonic 2
+   * - tt sample 2
+     - 96.93
+     - harmonic 3
+   * - tt sample 3
+     - 97.76
+     - harmonic 3
 
 The sfdr deck's tolerances were checked by the two runs of the design
 review's R8, both at tt on the schematic with the present circuit and the

@@ -327,6 +327,13 @@ capacitor sets share the spread that integ2 sets, so assignment can win only
 a few tenths of a decibel (doc/design_review.rst, R10). The offset is
 reported without a limit.
 
+The SFDR figures are lower bounds. The sfdr bench reads one tone period 140
+periods after the tone starts, where the ringing left by its start is still
+about 85 dB below the tone, and that ringing is the largest spur it reads.
+With the ringing removed by a preamble on the tone's first periods, the
+extracted view at tt read 97.7 dBc, the third harmonic the largest spur
+(doc/runtime.rst, section 3).
+
 4.2 Views side by side
 ----------------------
 

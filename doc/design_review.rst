@@ -108,11 +108,9 @@ test or run exists and passes now.
      - Windows cut to what the slowest pole needs; faults aim at short
        benches; a CI table of runs, periods and seconds per period is kept.
      - the run-time record
-     - the CI of the run-time table took 352 core-minutes of whole-filter
-       runs and 51 minutes on 8 cores; the self-test and model benches
-       added since take 237 core-minutes more, and the release run of
-       3077680 took 90 minutes on 8 cores; the 12 us slice costs 7.13 s a
-       period against 5 (pending, runtime_budget)
+     - the CI of d543cfb ran about two hours on 8 cores, over the 120
+       allowed, its sfdr runs over half of its whole-filter runs; the 12 us slice costs 7.13 s a period against
+       5 (pending, runtime_budget)
    * - R8
      - A 64 dBc spur is 0.25 mV a side, below the error that default ngspice
        tolerances allow on the integrator nodes.
@@ -122,7 +120,8 @@ test or run exists and passes now.
      - floor and half-tolerance runs at tt
      - run: 79.8 dBc at -30 dBFS (spurs 109.8 dB below full scale), 81.93
        against 81.90 dBc at half the tolerance; the shared setting stands
-       (run-time record, section 3)
+       (run-time record, section 3); both runs read the tone's start-up
+       ringing, so they bound the solver's floor from above (failures, 3.8)
    * - R9
      - With each stage's smallest capacitor as its unit, integ1's input ratio
        rounds from 0.179 to 0.125 and the passband loses several dB.

@@ -538,6 +538,80 @@ of the earlier table, so most of the 1.8 comes from all eight cores being
 busy, where that machine lost almost nothing. runtime_budget stays in
 signoff/pending.
 
+The CI of commit ceb8d5a did not end within the 120 minutes allowed when it
+was to land. Four changes then cut what a CI costs:
+
+- the startup deck's record ends at 30 us in place of 60;
+- the model's f3db row and its planted fault moved to a bench of the block
+  runs and the model alone (modelfit), so the fault reruns no whole filter;
+- the command benches (selftest, model, modelfit, noise) run ngspice on one
+  thread, as signoff's own runs do (doc/failures.rst, section 6.7);
+- the self-test deck runs with trtol 3, like every other whole-filter deck,
+  where ngspice had lowered it to 1 (doc/failures.rst, section 6.8).
+
+A fifth, a preamble on the sfdr deck's tone that let its record end at
+206 us, was withdrawn (doc/failures.rst, section 3.8). The CI of commit
+65a76a2, which held all five, ran on a clean clone on 8 cores of this
+machine, with one other run beside it for its first 45 minutes, and was
+stopped after 111 minutes, once its sfdr run at ff_hot had passed its 75
+minutes. Its runs that ended took, from the creation of the run folder to
+its last write: response 14 minutes each, the self-test 18 to 22 minutes a
+corner with its block runs (39 in the CI of ceb8d5a), and the model bench
+15 to 19 (28).
+
+The CI of commit d543cfb, with the four changes and the plain sfdr deck,
+ran on a clean clone with an empty HOME on 8 cores of this machine, alone.
+When this record was written it had run 113 minutes, and the self-test under
+the three samples, the last runs of its spec check, and its faults had not
+yet ended. The runs that had ended are split by bench in the table below;
+the minutes of a run are from the creation of its folder to its last write,
+and the same benches took 912 core-minutes in the CI of ceb8d5a.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Core-minutes
+     - Minutes a run
+   * - response
+     - 9
+     - 106
+     - 11.2 to 12.5
+   * - sfdr
+     - 7
+     - 354
+     - 49.2 to 53.6
+   * - offset
+     - 5
+     - 62
+     - 11.0 to 13.7
+   * - idd
+     - 1
+     - 4
+     - 3.7
+   * - startup
+     - 4
+     - 28
+     - 6.3 to 7.6
+   * - selftest
+     - 4
+     - 85
+     - 19.0 to 23.6
+   * - model
+     - 4
+     - 73
+     - 17.3 to 19.4
+   * - modelfit
+     - 4
+     - 17
+     - 4.0 to 4.6
+
+The sfdr deck's seven runs, 246 periods each, are over half of the
+whole-filter cost. The CI is therefore about two hours long on this machine,
+and over the 120 minutes allowed when the machine is as slow as it was for
+the CI of ceb8d5a; runtime_budget stays in signoff/pending.
+
 5. Step limit doubled
 =====================
 

@@ -108,7 +108,7 @@ test or run exists and passes now.
      - Windows cut to what the slowest pole needs; faults aim at short
        benches; a CI table of runs, periods and seconds per period is kept.
      - the run-time record
-     - the CI of d543cfb ran about two hours on 8 cores, over the 120
+     - the CI of d543cfb took 121 minutes on 8 cores, over the 120
        allowed, its sfdr runs over half of its whole-filter runs; the 12 us slice costs 7.13 s a period against
        5 (pending, runtime_budget)
    * - R8

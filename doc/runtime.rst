@@ -560,12 +560,13 @@ corner with its block runs (39 in the CI of ceb8d5a), and the model bench
 15 to 19 (28).
 
 The CI of commit d543cfb, with the four changes and the plain sfdr deck,
-ran on a clean clone with an empty HOME on 8 cores of this machine, alone.
-When this record was written it had run 113 minutes, and the self-test under
-the three samples, the last runs of its spec check, and its faults had not
-yet ended. The runs that had ended are split by bench in the table below;
-the minutes of a run are from the creation of its folder to its last write,
-and the same benches took 912 core-minutes in the CI of ceb8d5a.
+ran on a clean clone with an empty HOME on 8 cores of this machine, alone,
+and took 121 minutes (7,274 s): 111 for the spec check of
+signoff/tapir_ladder.toml and 7 for its faults, against 135 and 19 in the CI
+of ceb8d5a. The table below splits its runs by bench, but for the self-test
+under the three samples, which had not ended when it was written; the
+minutes of a run are from the creation of its folder to its last write, and
+the same benches took 912 core-minutes in the CI of ceb8d5a.
 
 .. list-table::
    :header-rows: 1
@@ -608,8 +609,8 @@ and the same benches took 912 core-minutes in the CI of ceb8d5a.
      - 4.0 to 4.6
 
 The sfdr deck's seven runs, 246 periods each, are over half of the
-whole-filter cost. The CI is therefore about two hours long on this machine,
-and over the 120 minutes allowed when the machine is as slow as it was for
+whole-filter cost. The CI is therefore still over the 120 minutes allowed on
+this machine, and further over them when the machine is as slow as it was for
 the CI of ceb8d5a; runtime_budget stays in signoff/pending.
 
 5. Step limit doubled

@@ -109,8 +109,9 @@ test or run exists and passes now.
        benches; a CI table of runs, periods and seconds per period is kept.
      - the run-time record
      - the CI of d543cfb took 121 minutes on 8 cores, over the 120
-       allowed, its sfdr runs over half of its whole-filter runs; the 12 us slice costs 7.13 s a period against
-       5 (pending, runtime_budget)
+       allowed, its sfdr runs over half of its whole-filter runs; the
+       12 us slice costs 7.13 s a period against 5 (pending,
+       runtime_budget)
    * - R8
      - A 64 dBc spur is 0.25 mV a side, below the error that default ngspice
        tolerances allow on the integrator nodes.

@@ -216,9 +216,10 @@ with the preamble, one tone period read anywhere from period 85 to period
 to 97.7 dBc, with the third harmonic the largest spur, where the plain start
 reads 81.90 dBc from period 145. The difference is the start-up ringing
 left in the plain start's record, 85 dB below the tone on the rounded
-ladder alone, so the sfdr row's figures understate the SFDR by about 15 dB. The CI of commit
-65a76a2, which held the preamble, read the figures in the table below from
-period 105; its ff_hot run passed its 75 minutes and was stopped.
+ladder alone, so the sfdr row's figures understate the SFDR by about 15 dB.
+The CI of commit 65a76a2, which held the preamble, read the figures in the
+table below from period 105; its ff_hot run passed its 75 minutes and was
+stopped.
 
 .. list-table::
    :header-rows: 1
@@ -552,9 +553,9 @@ was to land. Four changes then cut what a CI costs:
 A fifth, a preamble on the sfdr deck's tone that let its record end at
 206 us, was withdrawn (doc/failures.rst, section 3.8). The CI of commit
 65a76a2, which held all five, ran on a clean clone on 8 cores of this
-machine, with one other run beside it for its first 45 minutes, and was
-stopped after 111 minutes, once its sfdr run at ff_hot had passed its 75
-minutes. Its runs that ended took, from the creation of the run folder to
+machine, with one other run beside it for its first 45 minutes and two for
+its last 15, and was stopped after 111 minutes, once its sfdr run at ff_hot
+had passed its 75 minutes. Its runs that ended took, from the creation of the run folder to
 its last write: response 14 minutes each, the self-test 18 to 22 minutes a
 corner with its block runs (39 in the CI of ceb8d5a), and the model bench
 15 to 19 (28).
@@ -563,10 +564,9 @@ The CI of commit d543cfb, with the four changes and the plain sfdr deck,
 ran on a clean clone with an empty HOME on 8 cores of this machine, alone,
 and took 121 minutes (7,274 s): 111 for the spec check of
 signoff/tapir_ladder.toml and 7 for its faults, against 135 and 19 in the CI
-of ceb8d5a. The table below splits its runs by bench, but for the self-test
-under the three samples, which had not ended when it was written; the
-minutes of a run are from the creation of its folder to its last write, and
-the same benches took 912 core-minutes in the CI of ceb8d5a.
+of ceb8d5a. Its whole-filter runs took 773 core-minutes against 967, split
+by bench in the table below; the minutes of a run are from the creation of
+its folder to its last write.
 
 .. list-table::
    :header-rows: 1
@@ -595,10 +595,14 @@ the same benches took 912 core-minutes in the CI of ceb8d5a.
      - 4
      - 28
      - 6.3 to 7.6
-   * - selftest
+   * - selftest, four corners
      - 4
      - 85
      - 19.0 to 23.6
+   * - selftest, three samples
+     - 3
+     - 62
+     - 19.8 to 21.0
    * - model
      - 4
      - 73

@@ -9,18 +9,21 @@ DRAWN   := signoff/integ1.toml
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-GENERATED := design/ladder.toml design/capset.json spice/integ*_caps.spice spice/single/integ*_caps.spice
+GENERATED := design/ladder.toml design/capset.json spice/integ*_caps.spice spice/single/integ*_caps.spice \
+             benches/sfdr_preamble.inc
 
 .PHONY: all caps regenerate layout layout-png response response-long offset-long tone-100k crossings logic flow plots test pytest signoff clean
 
 all: caps layout
 
 # ------------------------------------------------------------------------------
-# Capacitance assignment: regenerate and compare with the committed files
+# Capacitance assignment and the sfdr preamble: regenerate and compare with the
+# committed files
 # ------------------------------------------------------------------------------
 regenerate:
 	$(PYTHON) tools/capassign.py synth --out design/ladder.toml
 	$(PYTHON) tools/capassign.py assign design/ladder.toml --json design/capset.json --spice spice
+	$(PYTHON) tools/preamble.py --out benches/sfdr_preamble.inc
 
 caps: regenerate
 	git diff --exit-code -- $(GENERATED)
@@ -56,7 +59,7 @@ offset-long: layout
 	signoff sim $(LONG) offset --corner tt --samples 2 --at tstop=116u
 
 tone-100k: layout
-	signoff sim $(LONG) tone --corner ff_hot --samples 2 --at fin=100k
+	signoff sim $(LONG) tone --corner ff_hot --samples 2 --at fin=100k --at preamble=0 --at tstop=246u
 
 # ------------------------------------------------------------------------------
 # Block benches at the crossings, once outside CI; record them in doc/crossings.rst

@@ -26,7 +26,7 @@ def figures(path, first):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--file", default="sfdr.txt")
-    parser.add_argument("--first", type=int, default=145, help="first period of the record")
+    parser.add_argument("--first", type=int, default=65, help="first period of the record")
     args = parser.parse_args(argv)
     return measure.run_post("sfdr_post", lambda path: figures(path, args.first), args.file)
 

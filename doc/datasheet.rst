@@ -327,12 +327,15 @@ capacitor sets share the spread that integ2 sets, so assignment can win only
 a few tenths of a decibel (doc/design_review.rst, R10). The offset is
 reported without a limit.
 
-The SFDR figures are lower bounds. The sfdr bench reads one tone period 140
-periods after the tone starts, where the ringing left by its start is still
-about 85 dB below the tone, and that ringing is the largest spur it reads.
-With the ringing removed by a preamble on the tone's first periods, the
-extracted view at tt read 97.7 dBc, the third harmonic the largest spur
-(doc/runtime.rst, section 3).
+The SFDR figures are lower bounds. The sfdr bench starts its tone with a
+preamble that brings the rounded ladder's state onto the settled tone's, and
+reads one tone period 60 periods after the start. Without mismatch that record
+reads within 2.6 dB of the settled figure; under mismatch, what is left of the
+settling from reset is the largest spur, at the second harmonic's bin. Read
+from period 105 of 206 us runs at tt, ss_hot and ss_cold, with integ1
+extracted, the SFDR is 97.3, 101.4 and 88.3 dBc, the third harmonic the largest
+spur, and 97.0 to 103.0 dBc under the three samples at tt (doc/runtime.rst,
+section 3).
 
 4.2 Views side by side
 ----------------------

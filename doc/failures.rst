@@ -322,7 +322,8 @@ Fitting the start-up modes out of a short SFDR record was tried and dropped.
 With every harmonic and the four modes fitted from 140 samples, 1 uV of noise
 on the ideal ladder's samples read harmonic 2 at -54 dBc against -75 dBc,
 because the slowest modes and the low harmonics are nearly alike over that
-record. The sfdr deck keeps one settled tone period after 140 periods.
+record. The sfdr deck kept one tone period after 140 periods, and now
+removes most of the ringing with a preamble instead (section 3.8).
 
 3.6 Generated set that differed between machines
 -------------------------------------------------
@@ -360,7 +361,7 @@ record at tt without mismatch, where there is no offset to settle.
 3.8 SFDR read on the start-up ringing
 -------------------------------------
 
-The sfdr deck starts its tone plainly at reset release and reads one tone
+The sfdr deck started its tone plainly at reset release and read one tone
 period from 140 periods later. The release run read 81.3 to 83.0 dBc, and
 that was taken for the filter's distortion. On the rounded ladder alone, the
 ringing that the tone's start leaves in that record is about 85 dB below the
@@ -377,14 +378,28 @@ pass the 64 dBc limit all the same. The design review's numerical-floor run
 at -30 dBFS read the same ringing, scaled with the tone, so it bounds the
 solver's floor from above.
 
-The preamble was withdrawn. Held as steps between samples, it made each
-period of its first 60 at ff_hot cost about three times the Newton
+The preamble was first withdrawn. Held as steps between samples, it made
+each period of its first 60 at ff_hot cost about three times the Newton
 iterations (148,973 against 46,185 for the first 30 us), and in CI the
 ff_hot run passed its 75 minutes and was stopped. Placing the steps on the
 clock's rising edge, where the solver already restarts, did not help: that
-run of the first 30 us had not ended after twice the plain run's time. The
-deck keeps the plain start and its long record until a preamble that ff_hot
-runs at the usual pace is found.
+run of the first 30 us had not ended after twice the plain run's time.
+
+The cause is the PWL source's corners, not the preamble's values. With each
+sample held across its sampling instant and ramped over 400 ns while the
+input switches are open, and the preamble scaled to a thousandth, the first
+30 us at ff_hot still took 149,527 iterations. At full scale, a 206 us run
+with the same ramps at ff_hot had not ended after 70 minutes, where tt took
+39 and cost no more than its plain start (326,587 iterations for 206 us
+against 388,674 for the plain 246). Each corner is a breakpoint, at which
+ngspice cuts its step and restarts at first order; why that converges badly
+at ff_hot alone was not traced. The fix is a source without corners: each
+step between samples is a tanh edge 40 ns wide in a behavioural source,
+centred 0.2 periods before the next sampling phase, so every sample holds
+within 1e-6 of a step at its instant. The first 30 us at ff_hot then took
+46,263 iterations against the plain start's 46,185. The deck now carries
+this preamble over 50 periods and reads its record from period 65
+(doc/runtime.rst, section 3).
 
 4. Still open
 =============

@@ -109,9 +109,10 @@ a method shown against a long record at tt (section 3).
      - reset until 5 us, 12 periods before the step, 41 after it; the
        difference equation is identified by an output-error fit
    * - sfdr
-     - 246
-     - the tone from reset release, one tone period (100 samples) from
-       period 145, read by a plain DFT
+     - 166
+     - the tone from reset release with a 50-period preamble that starts it
+       on the rounded ladder's settled orbit (tools/preamble.py), one tone
+       period (100 samples) from period 65, read by a plain DFT
    * - offset
      - 58
      - reset until 5 us, 50 periods sampled in phi2; the final value of a
@@ -207,44 +208,70 @@ samples, so the CI method stands under mismatch and the long method is used
 without it only.
 
 Fitting the start-up modes out of a short SFDR record failed on the ideal
-ladder with 1 uV of noise (doc/failures.rst, section 3.5), so the sfdr deck
-keeps its long record. A preamble that starts the tone on the rounded
-ladder's settled orbit was tried in its place and withdrawn (doc/failures.rst,
-section 3.8). Its runs showed that the long record is not settled either:
-with the preamble, one tone period read anywhere from period 85 to period
-205 of a 306 us run at tt (``--at tstop=306u``, integ1 extracted) gave 97.1
-to 97.7 dBc, with the third harmonic the largest spur, where the plain start
-reads 81.90 dBc from period 145. The difference is the start-up ringing
-left in the plain start's record, 85 dB below the tone on the rounded
-ladder alone, so the sfdr row's figures understate the SFDR by about 15 dB.
-The CI of commit 65a76a2, which held the preamble, read the figures in the
-table below from period 105; its ff_hot run passed its 75 minutes and was
-stopped.
+ladder with 1 uV of noise (doc/failures.rst, section 3.5). The sfdr deck
+shortens its record in another way: it removes most of the ringing before
+the record starts. A tone switched on at reset release leaves the filter's
+modes ringing with about its own amplitude; on the rounded ladder, the
+ringing left in one tone period from 60 periods after the start is 45 dB
+below the tone. The deck adds to the tone's first 50 input samples the
+smallest correction, under 12% of the amplitude, that takes the rounded
+ladder's state to the settled tone's (tools/preamble.py, which writes
+benches/sfdr_preamble.inc; ``make caps`` checks that the committed file is
+its output). On the ladder's equations the ringing from period 65 is then
+180 dB below the tone; with every charge ratio 1% off it is 72 dB below, and
+10 mV of output offset settling from reset leaves a spur 80 dB below (the
+preamble's tests hold these figures).
+
+The plain start's record, from period 145, was not settled either. One tone
+period was read at several starts from runs of 206 us with the preamble
+(``signoff sim signoff/tapir_ladder.toml sfdr --corner tt --at
+tstop=206u``, the same at ss_hot and ss_cold, integ1 extracted). Those runs
+held each sample with PWL ramps in place of the deck's tanh steps, which
+give the same samples within 1e-6 of a step (doc/failures.rst, section
+3.8). The table below gives the SFDR and its largest spur for each start.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
-     - SFDR, preamble, from period 105 (dBc)
-     - Largest spur
+     - From period 65 (dBc)
+     - From period 85 (dBc)
+     - From period 105 (dBc)
    * - tt
-     - 97.67
-     - harmonic 3
+     - 94.7, harmonic 3
+     - 97.2, harmonic 3
+     - 97.3, harmonic 3
    * - ss_hot
-     - 101.63
-     - harmonic 2
+     - 104.4, harmonic 4
+     - 101.5, harmonic 3
+     - 101.4, harmonic 3
    * - ss_cold
-     - 88.28
-     - harmonic 3
+     - 88.6, harmonic 3
+     - 88.7, harmonic 3
+     - 88.3, harmonic 3
    * - tt sample 1
-     - 103.26
-     - harmonic 2
+     - 81.4, harmonic 2
+     - 90.6, harmonic 2
+     - 103.0, harmonic 2
    * - tt sample 2
-     - 96.93
-     - harmonic 3
+     - 80.8, harmonic 2
+     - 91.2, harmonic 2
+     - 97.0, harmonic 3
    * - tt sample 3
-     - 97.76
-     - harmonic 3
+     - 80.5, harmonic 2
+     - 91.1, harmonic 2
+     - 97.7, harmonic 3
+
+Without mismatch the record from period 65 reads within 2.6 dB of the
+settled figure, and ss_cold's third harmonic, 88 dBc, is the filter's own.
+Under mismatch the record from period 65 reads 80 to 81 dBc at the second
+harmonic bin and rises by about 10 dB every 20 periods: it is what is left of
+the settling from reset, where the mismatch moves the filter off the rounded
+ladder and adds an output offset, and not the distortion, which reads 97 to
+103 dBc from period 105. The deck reads from period 65, so its figures are
+lower bounds of the SFDR that clear the 64 dBc limit by more than 16 dB; the
+plain start's record read 81.3 to 83.0 dBc from period 145, and the preamble
+takes 80 periods off each of the seven runs.
 
 The sfdr deck's tolerances were checked by the two runs of the design
 review's R8, both at tt on the schematic with the present circuit and the

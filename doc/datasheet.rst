@@ -185,7 +185,8 @@ resistor, capacitor and bipolar corners.
 ------------------
 
 The table below gives every specified figure at the four corners, from the
-release run, with the specification's limit. The source column names the view.
+release run, with the specification's limit; the SFDR row comes from the CI of
+commit a7397ba, whose sfdr deck starts the tone with a settling preamble. The source column names the view.
 Noise and loop stability come from .noise and .ac of each integrator on its
 schematic, because ngspice has no periodic noise analysis; the noise figure
 is an estimate.
@@ -225,14 +226,14 @@ is an estimate.
      - 53.98
      - 53.99
      - 53.94 to 53.99 (5 samples)
-   * - SFDR, 10 kHz at 1.6 Vppd (dB)
+   * - SFDR, 10 kHz at 1.6 Vppd (dB), a lower bound
      - 64 or more
      - extracted
-     - 81.43
-     - 82.03
-     - 81.82
-     - 82.97
-     - 81.26 to 81.68 (3 samples)
+     - 95.16
+     - 104.75
+     - 88.79
+     - 101.35
+     - 80.53 to 81.43 (3 samples)
    * - Output noise, 20 Hz to 20 kHz (uVrms)
      - 300 or less
      - schematic, estimate

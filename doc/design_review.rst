@@ -108,10 +108,11 @@ test or run exists and passes now.
      - Windows cut to what the slowest pole needs; faults aim at short
        benches; a CI table of runs, periods and seconds per period is kept.
      - the run-time record
-     - the CI of d543cfb took 121 minutes on 8 cores, over the 120
-       allowed, its sfdr runs over half of its whole-filter runs; the
-       12 us slice costs 7.13 s a period against 5 (pending,
-       runtime_budget)
+     - the CI of a7397ba took 103 minutes on 8 cores, within the 120
+       allowed, with the sfdr record cut to 166 periods by a settling
+       preamble; its whole-filter runs took 682 core-minutes against the
+       200 that a 2-core machine allows; the 12 us slice costs 7.13 s a
+       period against 5 (pending, runtime_budget)
    * - R8
      - A 64 dBc spur is 0.25 mV a side, below the error that default ngspice
        tolerances allow on the integrator nodes.

@@ -644,6 +644,67 @@ whole-filter cost. The CI is therefore still over the 120 minutes allowed on
 this machine, and further over them when the machine is as slow as it was for
 the CI of ceb8d5a; runtime_budget stays in signoff/pending.
 
+The CI of commit a7397ba cut the sfdr deck's record to 166 periods with the
+preamble of section 3, and moved the self-test's mismatch samples and the
+model's f3db row to the head of the project's rows, so that their runs start
+before the short block benches rather than after them (runs start in the
+order of the rows that first need them). It ran on a clean clone with an
+empty HOME on 8 cores of this machine, alone, and took 103 minutes (6,158 s):
+93 for the spec check of signoff/tapir_ladder.toml (5,568 s) and 6 (339 s) for
+its faults. The machine was slower than for the CI of d543cfb: each response
+run took 12.0 to 14.7 minutes against 11.2 to 12.5. Its whole-filter runs took 682
+core-minutes, split by bench in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Core-minutes
+     - Minutes a run
+   * - response
+     - 9
+     - 117
+     - 12.0 to 14.7
+   * - sfdr
+     - 7
+     - 252
+     - 34.2 to 37.7
+   * - offset
+     - 5
+     - 56
+     - 10.9 to 11.4
+   * - idd
+     - 1
+     - 5
+     - 4.6
+   * - startup
+     - 4
+     - 27
+     - 6.3 to 6.9
+   * - selftest, four corners
+     - 4
+     - 87
+     - 20.7 to 22.5
+   * - selftest, three samples
+     - 3
+     - 54
+     - 17.5 to 18.2
+   * - model
+     - 4
+     - 72
+     - 17.1 to 18.7
+   * - modelfit
+     - 4
+     - 14
+     - 3.2 to 3.6
+
+The self-test samples started at minute 74 to 75 and the last ended at
+minute 93, when the spec check ended. The sfdr deck's seven runs are still
+the largest part, 37% of the whole-filter cost. The 682 core-minutes are over
+three times the 200 that let a 2-core machine end in 120 minutes, so
+runtime_budget stays in signoff/pending.
+
 5. Step limit doubled
 =====================
 

@@ -30,7 +30,10 @@ doc/datasheet.rst.
 The table below gives every figure measured so far, from the release run of commit 3077680
 (`signoff run signoff/tapir_ladder.toml --release` on a clean clone, after `make caps
 layout`), in which every transient ran with integ1 extracted from its layout and integ2 to integ4
-as schematics. The datasheet (doc/datasheet.rst) gives the same figures with the schematic and
+as schematics. The SFDR row alone comes from the CI of commit a7397ba, whose sfdr deck starts
+the tone with a settling preamble and reads one tone period 60 periods later; under mismatch that
+period still holds the settling from reset, so the row's figures are lower bounds
+(doc/runtime.rst, section 3). The datasheet (doc/datasheet.rst) gives the same figures with the schematic and
 model views beside them. The source column says what each figure was simulated on: "whole,
 integ1 extracted" is that mix, "whole, schematic" the noise and stability benches, which open each
 integrator's schematic, "model" the real-number model with its parameters from block runs at the
@@ -44,7 +47,7 @@ tt. Rows still open are in signoff/pending.
 | passband gain at 1 kHz (dB) | -0.5 to 0.5 | whole, integ1 extracted | -0.053 | -0.061 | -0.059 | -0.052 | -0.075 to -0.050 (5 samples) |
 | f3db (kHz) | 19.4 to 20.6 | whole, integ1 extracted | 20.086 | 20.087 | 20.088 | 20.082 | 20.079 to 20.099 (5 samples) |
 | attenuation at 100 kHz (dB) | 45 or more | whole, integ1 extracted | 53.99 | 53.97 | 53.98 | 53.99 | |
-| SFDR, 10 kHz at 1.6 Vppd (dB) | 64 or more | whole, integ1 extracted | 81.43 | 82.03 | 81.82 | 82.97 | 81.26 to 81.68 (3 samples) |
+| SFDR, 10 kHz at 1.6 Vppd (dB), a lower bound | 64 or more | whole, integ1 extracted (CI of a7397ba) | 95.16 | 104.75 | 88.79 | 101.35 | 80.53 to 81.43 (3 samples) |
 | output noise 20 Hz to 20 kHz (uVrms) | 300 or less | whole, schematic | 172.8 | 191.0 | 144.6 | 210.5 | |
 | supply current, vdd and vddd (uA) | 560 or less | whole, integ1 extracted | 325.6 | | | | |
 | start-up to 50 mV of vcm from the start of a 10 us supply ramp (us) | 50 or less | whole, integ1 extracted | 11.75 | 11.75 | 11.75 | 12.75 | |

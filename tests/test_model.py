@@ -30,13 +30,6 @@ def nominal():
     return model.nominal_params(VDD)
 
 
-def scaled_ladder(ladder, factor, stages=None):
-    """The ladder with the ratios of the given stages multiplied by factor."""
-    branches = [lz.Branch(b.into, b.source, b.ratio * (factor if stages is None or b.into in stages else 1.0),
-                          b.sign, b.switched) for b in ladder.branches]
-    return lz.Ladder(ladder.names, ladder.phases, branches, ladder.fclk_hz, ladder.output)
-
-
 def dc_gain(ladder, ota_gain):
     """DC solution of the ladder with each stage's leak s_i / A."""
     size = len(ladder.names)
@@ -100,7 +93,7 @@ def test_transfer_factors_closed_form():
     assert beta == pytest.approx(100 / 101.5)
 
 
-def test_unsettled_hold_scales_every_ratio(exe, nominal, nominal_h, assigned_ladder, tmp_path):
+def test_unsettled_hold_scales_every_ratio(exe, nominal, nominal_h, assigned_ladder, scaled_ladder, tmp_path):
     # With settle_hold at 1 the residue stays, so each integrator delivers
     # (1 - settle_transfer) of its step and the corner moves down with it.
     params = dict(nominal)
@@ -114,7 +107,7 @@ def test_unsettled_hold_scales_every_ratio(exe, nominal, nominal_h, assigned_lad
     assert ms.f3db_hz(h, FCLK) / ms.f3db_hz(nominal_h, FCLK) == pytest.approx(0.95, abs=0.002)
 
 
-def test_residue_stays_in_its_own_stage(exe, nominal, assigned_ladder, tmp_path):
+def test_residue_stays_in_its_own_stage(exe, nominal, assigned_ladder, scaled_ladder, tmp_path):
     params = dict(nominal, **{"integ2.settle_transfer": 0.1, "integ2.settle_hold": 1.0})
     h = model.response(exe, params, tmp_path, PERIODS)
     expected = scaled_ladder(assigned_ladder, 0.9, stages={"integ2"})

@@ -13,11 +13,6 @@ import preamble
 FREQ = 10e3
 
 
-def scaled(ladder, factor):
-    branches = [lz.Branch(b.into, b.source, b.ratio * factor, b.sign, b.switched) for b in ladder.branches]
-    return lz.Ladder(ladder.names, ladder.phases, branches, ladder.fclk_hz, ladder.output)
-
-
 @pytest.fixture(scope="module")
 def u(assigned_ladder):
     return preamble.correction(assigned_ladder, FREQ, PERIODS)
@@ -35,15 +30,15 @@ def test_preamble_removes_ringing_on_the_rounded_ladder(assigned_ladder, u):
     assert np.abs(u).max() < 0.12
 
 
-def test_preamble_holds_with_every_ratio_one_percent_off(assigned_ladder, u):
+def test_preamble_holds_with_every_ratio_one_percent_off(assigned_ladder, scaled_ladder, u):
     for factor in (1.01, 0.99):
-        assert preamble.ringing_db(scaled(assigned_ladder, factor), u, FREQ, FIRST) > 70
+        assert preamble.ringing_db(scaled_ladder(assigned_ladder, factor), u, FREQ, FIRST) > 70
 
 
 def test_offset_settling_from_reset_is_below_78_db(assigned_ladder):
     # 10 mV of differential output offset, 1.5 times the offset row's sigma,
     # against the 0.8 V differential tone
-    step = 0.0125 * preamble.output(assigned_ladder, np.ones(FIRST + 100))[FIRST:FIRST + 100]
+    step = lz.step_response(assigned_ladder, FIRST + 100, amplitude=0.0125)[FIRST:]
     spectrum = np.abs(np.fft.rfft(step - step.mean()))
     assert 20 * math.log10(50 / spectrum[1:].max()) > 78
 

@@ -106,15 +106,18 @@ def _period_map(ladder, inject=None):
     return a, b
 
 
-def node_response(ladder, freqs_hz, node=None, inject=None):
-    """Complex response at one integrator output, sampled in phi2."""
+def state_response(ladder, freqs_hz, inject=None):
+    """Complex response of the whole state after each period, one row a frequency."""
     a, b = _period_map(ladder, inject)
-    c = np.zeros(len(b))
-    c[ladder.index(node or ladder.output)] = 1.0
     z = np.exp(2j * math.pi * np.atleast_1d(np.asarray(freqs_hz, dtype=float)) / ladder.fclk_hz)
     system = z[:, None, None] * np.eye(len(b))[None, :, :] - a[None, :, :]
     drive = b[None, :, None] * z[:, None, None]
-    return (np.linalg.solve(system, drive)[:, :, 0]) @ c
+    return np.linalg.solve(system, drive)[:, :, 0]
+
+
+def node_response(ladder, freqs_hz, node=None, inject=None):
+    """Complex response at one integrator output, sampled in phi2."""
+    return state_response(ladder, freqs_hz, inject)[:, ladder.index(node or ladder.output)]
 
 
 def gain_db(ladder, freq_hz):
@@ -144,16 +147,21 @@ def poles(ladder):
     return values[np.argsort(-np.abs(values))]
 
 
-def step_response(ladder, samples, inject=None, amplitude=1.0):
-    """Output samples (one per period, taken in phi2) for a step at n = 0."""
+def response(ladder, x, inject=None):
+    """Output samples (one per period, taken in phi2) for input samples x, from rest."""
     a, b = _period_map(ladder, inject)
     state = np.zeros(len(b))
     out = []
     c = ladder.index(ladder.output)
-    for _ in range(samples):
-        state = a @ state + b * amplitude
+    for value in x:
+        state = a @ state + b * value
         out.append(state[c])
     return np.array(out)
+
+
+def step_response(ladder, samples, inject=None, amplitude=1.0):
+    """Output samples (one per period, taken in phi2) for a step at n = 0."""
+    return response(ladder, [amplitude] * samples, inject)
 
 
 # ------------------------------------------------------------------------------

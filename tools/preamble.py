@@ -27,15 +27,16 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import capassign  # noqa: E402
 import ladder as lz  # noqa: E402
+import measure  # noqa: E402
 
 DIGITS = 6
 EDGE_S = 40e-9
 
 
-def settled_state(a, b, omega, phase, n):
+def settled_state(ladder, freq_hz, phase, n):
     """State after sample n of the steady response to sin(omega (n + phase))."""
-    z = np.exp(1j * omega)
-    phasor = np.linalg.solve(z * np.eye(len(b)) - a, b * z)
+    omega = 2 * math.pi * freq_hz / ladder.fclk_hz
+    phasor = lz.state_response(ladder, [freq_hz])[0]
     return (phasor * np.exp(1j * omega * (n + phase))).imag
 
 
@@ -48,7 +49,7 @@ def correction(ladder, freq_hz, periods, phase=0.5):
     state = np.zeros(len(b))
     for n in range(periods):
         state = a @ state + b * math.sin(omega * (n + phase))
-    target = settled_state(a, b, omega, phase, periods - 1) - state
+    target = settled_state(ladder, freq_hz, phase, periods - 1) - state
     columns, power = [], np.eye(len(b))
     for _ in range(periods):
         columns.append(power @ b)
@@ -56,16 +57,6 @@ def correction(ladder, freq_hz, periods, phase=0.5):
     gain = np.array(columns[::-1]).T
     u, *_ = np.linalg.lstsq(gain, target, rcond=None)
     return np.array([float(f"{v:.{DIGITS}g}") for v in u])
-
-
-def output(ladder, x):
-    """Output samples of the ladder for input samples x, from rest."""
-    a, b = lz._period_map(ladder)
-    state, out, k = np.zeros(len(b)), [], ladder.index(ladder.output)
-    for v in x:
-        state = a @ state + b * v
-        out.append(state[k])
-    return np.array(out)
 
 
 def ringing_db(ladder, u, freq_hz, first, phase=0.5):
@@ -76,9 +67,7 @@ def ringing_db(ladder, u, freq_hz, first, phase=0.5):
     n = np.arange(first + samples)
     x = np.sin(omega * (n + phase))
     x[:len(u)] += u
-    record = output(ladder, x)[first:first + samples]
-    spectrum = np.abs(np.fft.rfft(record - record.mean()))
-    return 20 * math.log10(spectrum[1] / np.delete(spectrum[1:], 0).max())
+    return measure.sfdr_db(lz.response(ladder, x)[first:first + samples], 1)[0]
 
 
 def include_text(u, freq_hz, phase, generator):
